@@ -1,0 +1,28 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+BUILD := build
+LEAVES := ashen_transconductor ashen_cap_array ashen_hold ashen_replica_bias
+NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlists tools check clean
+
+all: netlists
+
+tools:
+	@for tool in xschem ngspice signoff tclsh; do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool not found on PATH" >&2; exit 1; }; \
+	done
+	@test -f $(XSCHEMRC) || { echo "error: no xschemrc at $(XSCHEMRC) (is the sky130A kit installed?)" >&2; exit 1; }
+
+netlists: tools $(NETLISTS)
+
+# xschem needs its user folder, and parallel starts race on the undo file
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym | tools
+	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(BUILD)/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
+
+clean:
+	rm -rf $(BUILD)
