@@ -5,7 +5,7 @@ BUILD := build
 LEAVES := ashen_transconductor ashen_cap_array ashen_hold ashen_replica_bias
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists tools check clean
+.PHONY: all netlists tools test response clean
 
 all: netlists
 
@@ -23,6 +23,13 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym | tools
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(BUILD)/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
+
+# filter at tt: trimmed code, centre frequency, centre gain, 1 MHz attenuation
+response: netlists
+	signoff sim signoff/ashen.toml response --corner tt
+
+test: netlists
+	tclsh tests/run.tcl
 
 clean:
 	rm -rf $(BUILD)

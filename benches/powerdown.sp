@@ -1,30 +1,39 @@
 ASHEN power-down supply current
 .param amp1=0 f1=15e6 td1=0 amp2=0 f2=1e6
 .param pd0=0 pd1=1 pd2=1 tpd1=2u tpd2=1 code=5
+.param tpark=2m                        $ time in PD
 .include include/fixture.spi
 .include ../spice/ashen.spice
 
-.control
-set opcheck_ok = 0
-op
+.csparam tstop_pd={tpd1 + tpark}
+.csparam twindow_begin={tpd1 + tpark/2}
+.csparam twindow_mid={tpd1 + 3*tpark/4}
+
 .include include/opcheck.spi
 
+.control
+
 * ENABLED START, THEN PD
-save i(vdd) v(outp) v(outn) v(xdut.vp)
-tran 10n 62u 0 200n
+save i(vdd) v(outp) v(outn) v(xdut.vp) v(xdut.vpark)
+tran 100n $&tstop_pd 0 1u
 
-* The park transient is over well before 20 us after PD. The larger of two
-* consecutive windows is kept so that a current still settling reads high.
-meas tran iearly avg i(vdd) from=22u to=42u
-meas tran ilate avg i(vdd) from=42u to=62u
-let current_ua = -1e6*iearly
-if -1e6*ilate > current_ua
-  let current_ua = -1e6*ilate
-end
+* At ff_hot the parked nodes and VPARK drift for about 0.5 ms, and the current
+* with them. Two late windows are compared and the larger is kept, and a current
+* that still rises between them fails.
+meas tran iearly avg i(vdd) from=$&twindow_begin to=$&twindow_mid > /dev/null
+meas tran ilate avg i(vdd) from=$&twindow_mid to=$&tstop_pd > /dev/null
+let early_ua = -1e6*iearly
 let late_ua = -1e6*ilate
-print late_ua
+print early_ua late_ua
+let current_ua = early_ua
+if late_ua > current_ua
+  let current_ua = late_ua
+end
+if late_ua - early_ua > 0.02*late_ua + 0.01
+  let current_ua = 99
+end
 
-if $opcheck_ok = 0
+if $op_ok = 0
   let current_ua = 99
 end
 print current_ua

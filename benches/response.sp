@@ -8,17 +8,5 @@ ASHEN response at the trimmed code
 
 .include include/trim.spi
 .include include/opcheck.spi
-
-.control
-* FIGURES
-if $trim_ok eq 1 and $op_ok eq 1
-  let response_atten = floor(100*(($trim_gain_15mhz_db) - ($trim_gain_1mhz_db)) + 0.5)/100
-  echo "fc_mhz = $trim_fc_mhz"
-  echo "atten_1mhz_db = $&response_atten"
-else
-  echo "fc_mhz = 0"
-  echo "atten_1mhz_db = 0"
-end
-echo "centre_gain_db = $trim_centre_db"
-.endc
+.include include/response.spi
 .end

@@ -1,5 +1,5 @@
 ASHEN wake-up after 1 ms in power-down
-.param amp1=0.1 f1=15e6 amp2=0 f2=1e6 code=5
+.param amp1=0.05 f1=15e6 amp2=0 f2=1e6 code=5    $ 100 mVpp differential
 .param pd0=0 pd1=0 pd2=0 tpd1=1u tpd2=1 td1=1.2u
 .param thold=1m
 .param tref_stop=3.7u                  $ reference tone settled from 2.9 us
@@ -24,20 +24,20 @@ rpace pace 0 1k
 .csparam tref_begin={tref_stop - 0.8u}
 .csparam tperiod={1/f1}
 
-.control
-set opcheck_ok = 0
-op
 .include include/opcheck.spi
+.include include/trim.spi
+
+.control
 
 * REFERENCE, ENABLED THROUGHOUT
 save v(outp) v(outn)
 tran 1n $&tref_end 0 1n
 let vdiff = v(outp) - v(outn)
 let cmout = (v(outp) + v(outn))/2
-meas tran ppearly pp vdiff from=$&tref_begin to=$&tref_mid
-meas tran pplate pp vdiff from=$&tref_mid to=$&tref_end
-meas tran cmearly avg cmout from=$&tref_begin to=$&tref_mid
-meas tran cmlate avg cmout from=$&tref_mid to=$&tref_end
+meas tran ppearly pp vdiff from=$&tref_begin to=$&tref_mid > /dev/null
+meas tran pplate pp vdiff from=$&tref_mid to=$&tref_end > /dev/null
+meas tran cmearly avg cmout from=$&tref_begin to=$&tref_mid > /dev/null
+meas tran cmlate avg cmout from=$&tref_mid to=$&tref_end > /dev/null
 set reference_ok = 1
 if abs(db(ppearly/pplate)) > 0.1
   set reference_ok = 0
@@ -72,7 +72,7 @@ let tamp = 0
 let twin = trelease - tperiod
 while twin < tlast
   let twin_end = twin + tperiod
-  meas tran ppwin pp vdiff from=$&twin to=$&twin_end
+  meas tran ppwin pp vdiff from=$&twin to=$&twin_end > /dev/null
   if abs(db(ppwin/$pp_ref)) > 1
     let tamp = twin_end - trelease
   end
@@ -82,10 +82,7 @@ end
 * COMMON MODE WITHIN 30 MV, LAST SAMPLE OUTSIDE
 let cmout = (v(outp) + v(outn))/2
 let cmbad = abs(cmout - $cm_ref) gt 30m
-let tcm = maximum((time - trelease)*cmbad)
-if tcm < 0
-  let tcm = 0
-end
+let tcm = abs(maximum((time - trelease)*cmbad))
 
 let wake_amp_us = 1e6*tamp
 let wake_cm_us = 1e6*tcm
@@ -102,7 +99,10 @@ end
 if $reference_ok = 0
   let wake_us = 99
 end
-if $opcheck_ok = 0
+if $op_ok = 0
+  let wake_us = 99
+end
+if $trim_ok = 0
   let wake_us = 99
 end
 print wake_us

@@ -9,7 +9,7 @@ T {ERROR AMPLIFIER AND HOLD SWITCH} -50 -460 0 0 0.3 0.3 {}
 T {START-UP AND VR PARK} 750 -460 0 0 0.3 0.3 {}
 T {PD BUFFER} 1350 -460 0 0 0.3 0.3 {}
 T {VCM AND VPARK DIVIDERS} -450 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -300 0 0 {name=MR7 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -400 -300 0 0 {name=MR7 L=0.5 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -59,27 +59,27 @@ C {devices/lab_pin.sym} -380 150 0 0 {name=l18 lab=rfoot}
 C {devices/lab_pin.sym} -380 180 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} -380 210 0 0 {name=l20 lab=VSS}
 T {footer, half the unit width} -360 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MA3 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MA3 L=16 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l21 lab=amid}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l22 lab=VDD}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l24 lab=amid}
-T {mirror, long for low offset} 40 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 240 -300 0 0 {name=MA4 L=4 W=4 nf=1 mult=1
+T {lvt mirror keeps amid near Vp; 16 um L with the 8/8 pair keeps the offset sigma near 1 mV} 40 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -300 0 0 {name=MA4 L=16 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l25 lab=amid}
 C {devices/lab_pin.sym} 260 -330 0 0 {name=l26 lab=VDD}
 C {devices/lab_pin.sym} 260 -300 0 0 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 260 -270 0 0 {name=l28 lab=vpamp}
 T {mirror output} 280 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -180 0 0 {name=MA1 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -180 0 0 {name=MA1 L=8 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -88,8 +88,8 @@ C {devices/lab_pin.sym} -20 -180 0 0 {name=l29 lab=vr}
 C {devices/lab_pin.sym} 20 -210 0 0 {name=l30 lab=amid}
 C {devices/lab_pin.sym} 20 -180 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l32 lab=atail}
-T {input on vr: vr up pulls Vp up; lvt leaves tail headroom at ss_cold} 40 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 -180 0 0 {name=MA2 L=2 W=4 nf=1 mult=1
+T {input on vr, so vr up pulls Vp up; 8/8 lvt for matching and tail headroom at ss_cold} 40 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 -180 0 0 {name=MA2 L=8 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 260 -210 0 0 {name=l34 lab=vpamp}
 C {devices/lab_pin.sym} 260 -180 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 260 -150 0 0 {name=l36 lab=atail}
 T {input on vcm} 280 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 -60 0 0 {name=MA5 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 120 -60 0 0 {name=MA5 L=2 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 100 -60 0 0 {name=l37 lab=IREF}
 C {devices/lab_pin.sym} 140 -90 0 0 {name=l38 lab=atail}
 C {devices/lab_pin.sym} 140 -60 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 140 -30 0 0 {name=l40 lab=aen}
-T {tail, mirrors IREF} 160 -80 0 0 0.2 0.2 {}
+T {tail, 5 uA from IREF} 160 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 60 0 0 {name=MA6 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 140 30 0 0 {name=l42 lab=aen}
 C {devices/lab_pin.sym} 140 60 0 0 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 140 90 0 0 {name=l44 lab=VSS}
 T {tail off in power-down} 160 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -120 -60 0 0 {name=MI1 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -120 -60 0 0 {name=MI1 L=2 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} -140 -60 0 0 {name=l45 lab=IREF}
 C {devices/lab_pin.sym} -100 -90 0 0 {name=l46 lab=IREF}
 C {devices/lab_pin.sym} -100 -60 0 0 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} -100 -30 0 0 {name=l48 lab=VSS}
-T {IREF diode, stays on so the bench source never opens} -80 -80 0 0 0.2 0.2 {}
+T {IREF diode, always on so the reference source never opens} -80 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -300 0 0 {name=MA7 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} 1380 -180 0 0 {name=l89 lab=PD}
 C {devices/lab_pin.sym} 1420 -210 0 0 {name=l90 lab=PDBI}
 C {devices/lab_pin.sym} 1420 -180 0 0 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 1420 -150 0 0 {name=l92 lab=VSS}
-T {} 1440 -200 0 0 0.2 0.2 {}
+T {PDBI falls in 2 ns at ss} 1440 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -60 0 0 {name=MB4 L=0.15 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 1380 60 0 0 {name=l97 lab=PDBI}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l98 lab=PDI}
 C {devices/lab_pin.sym} 1420 60 0 0 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 1420 90 0 0 {name=l100 lab=VSS}
-T {} 1440 40 0 0 0.2 0.2 {}
+T {PDI edges within 4 ns at ss} 1440 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -200 360 0 0 {name=RV1
 W=0.35
 L=80
@@ -268,7 +268,7 @@ mult=1}
 C {devices/lab_pin.sym} -200 330 0 0 {name=l101 lab=vtop}
 C {devices/lab_pin.sym} -200 390 0 0 {name=l102 lab=vc1}
 C {devices/lab_pin.sym} -220 360 0 0 {name=l103 lab=VSS}
-T {vcm divider, about 6 uA at tt} -180 340 0 0 0.2 0.2 {}
+T {vcm divider, 5.6 uA at tt, 7.1 uA at ff_cold, settles in 40 ns} -180 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -200 480 0 0 {name=RV2
 W=0.35
 L=80
@@ -305,7 +305,7 @@ mult=1}
 C {devices/lab_pin.sym} 200 370 0 0 {name=l113 lab=VDD}
 C {devices/lab_pin.sym} 200 430 0 0 {name=l114 lab=vk1}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l115 lab=VSS}
-T {VPARK divider, 7.2 Mohm, 0.28 uA at ff_cold} 220 380 0 0 0.2 0.2 {}
+T {VPARK divider, 7.8 Mohm and 0.25 uA at ff_cold} 220 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 320 400 0 0 {name=RK2
 W=0.35
 L=1150
@@ -369,14 +369,14 @@ mult=1}
 C {devices/lab_pin.sym} 1040 370 0 0 {name=l134 lab=vk7}
 C {devices/lab_pin.sym} 1040 430 0 0 {name=l135 lab=VSS}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l136 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CH1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CH1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 170 0 0 {name=l137 lab=VP}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l138 lab=VSS}
-T {Vp hold capacitor} 820 180 0 0 0.2 0.2 {}
+T {Vp hold, 4 pF: dominant pole with the 72 load gates, and it holds the charge the loads give up in power-down} 820 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=CK1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 170 0 0 {name=l139 lab=VPARK}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l140 lab=VSS}
-T {VPARK hold capacitor} 1020 180 0 0 0.2 0.2 {}
+T {VPARK hold, 1.25 pF against the park kick} 1020 180 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 200 0 0 {name=C1 m=1 value=10f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=l141 lab=vpamp}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l142 lab=VSS}

@@ -11,12 +11,12 @@ lvt keeps Vp above 0.5 V at ss_cold} -420 -360 0 0 0.25 0.25 {}
 T {Tail: 2/1 nfet_01v8 pair, gates on the outputs; the higher threshold
 and L = 1 keep gds/gm of the tail under 0.8 at ff_hot} -420 -300 0 0 0.25 0.25 {}
 T {Header and footer off in power-down; footer drop under 10 mV} -420 -240 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -180 0 0 {name=M7 L=0.15 W=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 -180 0 0 {name=M7 L=0.5 W=8 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-T {header, 30 mV at 40 uA} 240 -200 0 0 0.2 0.2 {}
+T {header, L = 0.5 to cut its off leakage in power-down; about 20 mV at 37 uA} 240 -200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 180 -180 0 0 {name=l1 lab=PDI}
 C {devices/lab_pin.sym} 220 -210 0 0 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 220 -180 0 0 {name=l3 lab=VDD}

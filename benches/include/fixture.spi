@@ -1,6 +1,6 @@
 * ASHEN bench fixture: supplies, reference, driver and load around the macro
 * Each deck sets, before including this file:
-*   amp1 f1 td1 amp2 f2   differential tone amplitudes (Vpp), frequencies and start
+*   amp1 f1 td1 amp2 f2   differential tone amplitudes (V peak), frequencies and start
 *   pd0 pd1 pd2 tpd1 tpd2 PD level (0 or 1) before tpd1, to tpd2, and after
 *   code                  tuning word 0 to 15
 

@@ -1,0 +1,16 @@
+Stand-in third harmonic from a compressing cubic term of known size
+* expect hd3_dbc -45.0 -44.7
+* expect distortion_gain_15mhz_db -0.2 -0.1
+.param vdd=1.8
+.param standin_f0=27.75e6 standin_step=0.17 standin_offset=0 standin_ratio=72 standin_rnoise=1
+.param standin_cm=0 standin_cubic=-9 standin_gain=1 standin_badcode=-1
+.param amp1=0.05 f1=15meg td1=0 amp2=0 f2=15meg
+.param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
+.param code=5
+.include ../../benches/include/fixture.spi
+.include standin.spi
+
+.include ../../benches/include/trim.spi
+.include ../../benches/include/opcheck.spi
+.include ../../benches/include/distortion.spi
+.end

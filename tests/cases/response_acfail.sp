@@ -1,0 +1,17 @@
+Stand-in response whose AC run fails at code 7
+* expect trim_failed_code 7 7
+* expect fc_mhz 0 0
+* expect atten_1mhz_db 0 0
+.param vdd=1.8
+.param standin_f0=27.75e6 standin_step=0.17 standin_offset=0 standin_ratio=72 standin_rnoise=1
+.param standin_cm=0 standin_cubic=0 standin_gain=1 standin_badcode=7
+.param amp1=0 f1=1meg td1=0 amp2=0 f2=15meg
+.param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
+.param code=5
+.include ../../benches/include/fixture.spi
+.include standin.spi
+
+.include ../../benches/include/trim.spi
+.include ../../benches/include/opcheck.spi
+.include ../../benches/include/response.spi
+.end
