@@ -5,7 +5,7 @@ BUILD := build
 LEAVES := ashen_transconductor ashen_cap_array ashen_hold ashen_replica_bias
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists tools test response clean
+.PHONY: all netlists tools test check response clean
 
 all: netlists
 
@@ -30,6 +30,22 @@ response: netlists
 
 test: netlists
 	tclsh tests/run.tcl
+
+# tests, then sign-off of every configuration; OPEN (all failures pending) passes
+check: test
+	@status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  log=$(BUILD)/signoff-$$(basename $$config .toml).log; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config > $$log 2>&1; cat $$log; \
+	  case "$$(tail -n 1 $$log)" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	    *) status=1 ;; \
+	  esac; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)
