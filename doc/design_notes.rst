@@ -68,13 +68,13 @@ lvt 4/16 mirror, 5 uA tail mirrored from IREF) drives Vp through a 4/0.15 hold
 switch onto a 4 pF MIM hold capacitor, which with the 78 load gates is the loop's
 dominant pole. The start-up leg pulls the amplifier output low while vr is far below
 vcm and is gated off in power-down. VCM comes from a res_high_po divider of about
-5.6 uA that is on only while enabled; VPARK from a 7.8 Mohm divider that stays on.
+5.6 uA at tt in a scratch run that is on only while enabled; VPARK from a 7.8 Mohm divider that stays on.
 
 The replica loop's gain is measured with two AC current injections, at the amplifier
 output and at vr, combined as T = -Z12 Z21/(Z11 Z22). A series voltage injection
 would need a break inside the cell, which the product does not have. On a scratch
-copy of the cell with a real break, the method agreed with a full double injection
-to 0.02 degrees.
+copy of the cell with a real break (scratch run at one corner, 83.40 against 83.38
+degrees), the method agreed with a full double injection to 0.02 degrees.
 
 Five-corner table
 -----------------
@@ -161,7 +161,8 @@ Design failures
    G1, and biquads 2 and 3 add their noise behind a loss. Fix: three G1 units. The
    sign-off run reads 135.5 uV at tt and 180.7 uV at ss_hot.
 3. **Bias amplifier offset under mismatch.** With a 4/4 pair and 2/8 mirror the
-   replica's vr - vcm had a sigma of 2.1 mV over 20 mismatch samples, and one
+   replica's vr - vcm had a sigma of 2.1 mV over the 20 mismatch samples of the
+   output_cm bench at tt (``signoff sim``, before the change), and one
    sample broke the 5 mV operating-point check, which voids the output_cm run.
    Fix: an 8/8 pair and a 4/16 mirror. The sigma is now 1.05 mV and every sample
    passes.
@@ -171,17 +172,19 @@ Design failures
 5. **Parked nodes pulled up by header leakage.** With 4/0.15 headers the off
    leakage at ff_hot flowed through the loads into the parked integrator nodes and
    through the hold switches into VPARK, lifting VPARK from 0.99 V to 1.38 V and the
-   nodes to about 1.68 V, and the power-down current read 0.57 uA. Fix: headers of
+   nodes to about 1.68 V, and the powerdown bench at ff_hot (``signoff sim``, before
+   the change) read 0.57 uA. Fix: headers of
    8/0.5. The power-down current is now 0.469 uA at ff_hot.
 6. **Vp steps at power-down entry.** Vp drops 41 to 98 mV over the hold, mostly in
    one step at PD entry, when the loads' channel charge returns to the hold
-   capacitor, against a plan budget of 5 mV that counted only leakage (about 0.7 mV
+   capacitor, against a plan budget of 5 mV that counted only leakage (about 0.7 mV in a scratch leakage run at ff_hot,
    over 1 ms). Wake-up still meets its row (0.65 us at worst) because the bias loop
-   recovers within about 0.25 us. Not yet fixed: a larger hold capacitor, or a
+   recovers within about 0.25 us (scratch run at ff_hot). Not yet fixed: a larger hold capacitor, or a
    dummy that gives the charge back at entry, is to be weighed in the second
    milestone.
 7. **Start-up leg fault does not show.** A bench variant with the start-up leg
-   forced on through power-down left the wake-up figure at 0.233 us, because the
+   forced on through power-down left the wake-up figure at 0.233 us at tt, 85 C
+   (``signoff sim`` on a scratch copy of the project), because the
    leg pulls only the amplifier output, which the open hold switch isolates from Vp.
    The planted fault for this review finding needs another target.
 8. **Gain compression at ss_cold.** At 100 mVpp the 15 MHz fundamental at ss_cold
@@ -200,3 +203,6 @@ Bench traps met
 * Control-language vectors belong to the plot that was current when they were made
   and vanish after the next analysis, so loop state in the trim search is kept in
   ``set`` variables.
+* The fixture's comment first called the tone amplitude Vpp, while its sources make
+  amp1 the peak differential amplitude, and one deck drove 200 mVpp for that reason.
+  The comment was corrected and every deck sets 0.05 for 100 mVpp.
