@@ -164,8 +164,8 @@ Design failures
    replica's vr - vcm had a sigma of 2.1 mV over the 20 mismatch samples of the
    output_cm bench at tt (``signoff sim``, before the change), and one
    sample broke the 5 mV operating-point check, which voids the output_cm run.
-   Fix: an 8/8 pair and a 4/16 mirror. The sigma is now 1.05 mV and every sample
-   passes.
+   Fix: an 8/8 pair and a 4/16 mirror. In the sign-off run on commit 5d7adf4 the
+   sigma is 1.02 mV and every sample passes.
 4. **Operating-point check counted 72 branches.** After G1 grew to three units the
    filter has 39 units, 78 branches, so the current check read 8% high. Fixed in
    the shared check.
@@ -188,8 +188,9 @@ Design failures
    leg pulls only the amplifier output, which the open hold switch isolates from Vp.
    The planted fault for this review finding needs another target.
 8. **Gain compression at ss_cold.** At 100 mVpp the 15 MHz fundamental at ss_cold
-   is 1.78 dB below the small-signal gain, close to the distortion bench's 2 dB
-   agreement check, while at tt it is 0.6 dB above. Not yet fixed. It comes with
+   is 1.81 dB below the small-signal gain in the sign-off run on commit 5d7adf4,
+   close to the distortion bench's 2 dB agreement check, while at tt it is 0.59 dB
+   above. Not yet fixed. It comes with
    the higher gain of failure 2 and the 6.3 uA branch current at ss_cold.
 
 Bench traps met
