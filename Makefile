@@ -4,10 +4,12 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
 LEAVES := ashen_transconductor ashen_cap_array ashen_hold ashen_replica_bias
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+DRAWN_LEAVES := ashen_transconductor ashen_cap_array ashen_hold
+LVS_NETLISTS := $(DRAWN_LEAVES:%=$(BUILD)/lvs/%.spice) $(BUILD)/lvs/ashen_biquad.spice
 
-.PHONY: all netlists tools test check response clean
+.PHONY: all netlists lvs-netlists tools test check response clean
 
-all: netlists
+all: netlists lvs-netlists
 
 tools:
 	@for tool in xschem ngspice signoff tclsh; do \
@@ -23,6 +25,18 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym | tools
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(BUILD)/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
+
+# LVS netlists: the same schematics with their wire-load estimates left out
+lvs-netlists: tools $(LVS_NETLISTS)
+
+$(BUILD)/lvs/%.spice: xschem/%.sch xschem/%.sym | tools
+	@mkdir -p $(BUILD)/lvs $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1' \
+	  -o $(BUILD)/lvs -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
+
+$(BUILD)/lvs/ashen_biquad.spice: spice/ashen_biquad.spice layout/lvs_netlist.tcl $(DRAWN_LEAVES:%=$(BUILD)/lvs/%.spice)
+	tclsh layout/lvs_netlist.tcl $@ spice/ashen_biquad.spice $(DRAWN_LEAVES:%=$(BUILD)/lvs/%.spice)
 
 # filter at tt: trimmed code, centre frequency, centre gain, 1 MHz attenuation
 response: netlists

@@ -85,10 +85,10 @@ C {devices/lab_pin.sym} 180 300 0 0 {name=l29 lab=PDBI}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l30 lab=foot}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l32 lab=VSS}
-C {devices/capa.sym} 480 -40 0 0 {name=C1 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/capa.sym} 480 -40 0 0 {name=C1 m=1 value=2f footprint=1206 device="wire load" lvs_ignore=open}
 C {devices/lab_pin.sym} 480 -70 0 0 {name=l33 lab=OUTP}
 C {devices/lab_pin.sym} 480 -10 0 0 {name=l34 lab=VSS}
-C {devices/capa.sym} 560 -40 0 0 {name=C2 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/capa.sym} 560 -40 0 0 {name=C2 m=1 value=2f footprint=1206 device="wire load" lvs_ignore=open}
 C {devices/lab_pin.sym} 560 -70 0 0 {name=l35 lab=OUTN}
 C {devices/lab_pin.sym} 560 -10 0 0 {name=l36 lab=VSS}
 T {wire load estimates} 480 20 0 0 0.2 0.2 {}
