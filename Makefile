@@ -5,9 +5,10 @@ BUILD := build
 LEAVES := ashen_transconductor ashen_cap_array ashen_hold ashen_replica_bias
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 DRAWN_LEAVES := ashen_transconductor ashen_cap_array ashen_hold
+BENCH_FILES := $(BUILD)/bench/cmloop_biquad.spi
 LVS_NETLISTS := $(DRAWN_LEAVES:%=$(BUILD)/lvs/%.spice) $(BUILD)/lvs/ashen_biquad.spice
 
-.PHONY: all netlists lvs-netlists tools test check response clean
+.PHONY: all netlists lvs-netlists tools test check response crossings clean
 
 all: netlists lvs-netlists
 
@@ -17,7 +18,7 @@ tools:
 	done
 	@test -f $(XSCHEMRC) || { echo "error: no xschemrc at $(XSCHEMRC) (is the sky130A kit installed?)" >&2; exit 1; }
 
-netlists: tools $(NETLISTS)
+netlists: tools $(NETLISTS) $(BENCH_FILES)
 
 # xschem needs its user folder, and parallel starts race on the undo file
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym | tools
@@ -25,6 +26,11 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym | tools
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(BUILD)/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
+
+# the cm_loop bench's copy of the biquad, with the loop broken at G3
+$(BUILD)/bench/cmloop_biquad.spi: spice/ashen_biquad.spice benches/include/cmloop_biquad.tcl
+	@mkdir -p $(BUILD)/bench
+	tclsh benches/include/cmloop_biquad.tcl $< $@
 
 # LVS netlists: the same schematics with their wire-load estimates left out
 lvs-netlists: tools $(LVS_NETLISTS)
@@ -42,8 +48,29 @@ $(BUILD)/lvs/ashen_biquad.spice: spice/ashen_biquad.spice layout/lvs_netlist.tcl
 response: netlists
 	signoff sim signoff/ashen.toml response --corner tt
 
+# crossings of the ranges, outside CI: each block's shortest bench at the six corners of
+# benches/crossings.toml, fc against supply at tt, the stages' w0 over 20 mismatch
+# samples and a 1 ms supply ramp
+CROSSING_CORNERS := ss_cold_high_supply,ff_hot_low_supply,tt_low_supply,tt_high_supply,ss_cold_low_passives,ff_hot_high_passives
+CROSSING_BENCHES := response bias_loop cm_loop startup powerdown
+
+crossings: netlists
+	@mkdir -p $(BUILD)/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench"; \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 4 \
+	    2>&1 | tee $(BUILD)/crossings/$$bench.log; \
+	done
+	signoff sim signoff/ashen.toml response --corner tt --samples 0 --at vdd=1.62,1.8,1.98 -j 3 \
+	  2>&1 | tee $(BUILD)/crossings/response_supply.log
+	signoff sim signoff/ashen.toml response --corner tt --samples 20 -j 4 \
+	  2>&1 | tee $(BUILD)/crossings/response_mismatch.log
+	signoff sim signoff/ashen.toml startup --corner tt --samples 0 --at tramp=1m \
+	  2>&1 | tee $(BUILD)/crossings/startup_slow_ramp.log
+
 test: netlists
 	tclsh tests/run.tcl
+	tclsh tests/cmloop_copy.tcl
 
 # tests, then sign-off of every configuration; OPEN (all failures pending) passes
 check: test

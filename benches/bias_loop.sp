@@ -3,6 +3,7 @@
 
 .include ../spice/ashen.spice
 .include include/fixture.spi
+xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen
 
 * LOOP PROBE
 * No net of the product can be split for a series voltage injection, so the loop is

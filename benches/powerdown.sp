@@ -3,6 +3,7 @@ ASHEN power-down supply current
 .param pd0=0 pd1=1 pd2=1 tpd1=2u tpd2=1 code=5
 .param tpark=2m                        $ time in PD
 .include include/fixture.spi
+xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen
 .include ../spice/ashen.spice
 
 .csparam tstop_pd={tpd1 + tpark}

@@ -1,9 +1,10 @@
 ASHEN start-up from a supply ramp
 .param amp1=0 f1=15e6 td1=0 amp2=0 f2=1e6 code=5
 .param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
-.param tramp=10u
+.param tramp=100n                      $ fast enough that the loop settles after the ramp
 .param tsettled=6u                     $ steady-state run, no ramp
 .include include/fixture.spi
+xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen
 .include ../spice/ashen.spice
 
 .csparam tramp_end={tramp}
@@ -51,7 +52,7 @@ alter @vd1[pwl] = [ 0 0 $&tramp_end $&vbit1 ]
 alter @vd2[pwl] = [ 0 0 $&tramp_end $&vbit2 ]
 alter @vd3[pwl] = [ 0 0 $&tramp_end $&vbit3 ]
 save v(outp) v(outn) v(xdut.vp) v(vdd)
-tran 10n $&tstop_ramp 0 50n
+tran 1n $&tstop_ramp 0 20n
 
 * LAST EXIT FROM 30 MV AROUND THE STEADY STATE
 let vsupply_start = v(vdd)[0]

@@ -5,6 +5,7 @@ ASHEN two-tone selectivity at the trimmed code
 .param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
 .param code=5
 .include include/fixture.spi
+xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen
 .include ../spice/ashen.spice
 
 .include include/trim.spi

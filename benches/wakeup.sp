@@ -5,6 +5,7 @@ ASHEN wake-up after 1 ms in power-down
 .param tref_stop=3.7u                  $ reference tone settled from 2.9 us
 .param tpace=1                         $ start of forced fine steps
 .include include/fixture.spi
+xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen
 .include ../spice/ashen.spice
 
 * STEP PACING

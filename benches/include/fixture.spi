@@ -1,4 +1,4 @@
-* ASHEN bench fixture: supplies, reference, driver and load around the macro
+* ASHEN bench fixture: supplies, reference, driver and load; the deck places xdut
 * Each deck sets, before including this file:
 *   amp1 f1 td1 amp2 f2   differential tone amplitudes (V peak), frequencies and start
 *   pd0 pd1 pd2 tpd1 tpd2 PD level (0 or 1) before tpd1, to tpd2, and after
@@ -33,4 +33,3 @@ rsn srcn inn 1k
 clp outp 0 0.5p
 cln outn 0 0.5p
 
-xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen

@@ -1,6 +1,11 @@
 * Include where the operating point is to be checked: it runs op and sets op_ok to 1 when
-* |VR - VCM| < 5 mV, |output CM - VDD/2| < 60 mV and the VDD current is 0.5 to 1.5 times 78 Id(replica), 39 units of two branches, else 0.
+* |VR - VCM| < 5 mV, |output CM - VDD/2| < 60 mV and the VDD current is 0.5 to 1.5 times Id(replica)
+* for each branch, else 0. A deck that holds less than the whole filter sets opcheck_branches first.
+* The whole filter has 39 units of two branches.
 .control
+if $?opcheck_branches eq 0
+  set opcheck_branches = 78
+end
 save outp outn vdd#branch xdut.xbias.vr xdut.xbias.vcm @m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * An op that fails leaves an empty plot current, so the presets fail the check.
@@ -22,7 +27,7 @@ let opcheck_id = @m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[id]
 * VR, COMMON MODE AND SUPPLY CURRENT
 let opcheck_vr_mv = 1e3*(opcheck_vr - opcheck_vcm)
 let opcheck_cm_mv = 1e3*(opcheck_cm - opcheck_vdd/2)
-let opcheck_current_ratio = opcheck_idd/(78*abs(opcheck_id) + 1e-15)
+let opcheck_current_ratio = opcheck_idd/($opcheck_branches*abs(opcheck_id) + 1e-15)
 echo "opcheck_vr_mv = $&opcheck_vr_mv"
 echo "opcheck_cm_mv = $&opcheck_cm_mv"
 echo "opcheck_current_ratio = $&opcheck_current_ratio"

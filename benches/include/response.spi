@@ -25,7 +25,7 @@ let stage_id_ua = 1e6*@m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[id]
 echo "stage_vp = $&stage_vp"
 echo "stage_unit_gm_us = $&stage_gm_us"
 echo "stage_branch_ua = $&stage_id_ua"
-ac dec 200 1meg 100meg
+ac dec 2000 1meg 100meg
 let stage1 = db((v(xdut.m1p) - v(xdut.m1n))/(v(inp) - v(inn)))
 let stage2 = db((v(xdut.m2p) - v(xdut.m2n))/(v(xdut.m1p) - v(xdut.m1n)))
 let stage3 = db((v(outp) - v(outn))/(v(xdut.m2p) - v(xdut.m2n)))

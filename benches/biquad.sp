@@ -1,0 +1,34 @@
+ASHEN single biquad at its own best code
+
+.param amp1=0 f1=1meg td1=0 amp2=0 f2=15meg
+.param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
+.param code=5
+.include include/fixture.spi
+xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen_single
+
+* ONE BIQUAD WITH ITS BIAS
+* The replica bias stays a schematic, judged in signoff/ashen.toml. The output carries
+* the fixture's 0.5 pF, the load of the third biquad in the filter.
+.include ../build/xschem/ashen_replica_bias.spice
+.include ../spice/ashen_biquad.spice
+.subckt ashen_single VDD VSS INP INN OUTP OUTN IREF PD D0 D1 D2 D3
+xbias IREF PD vp vpark pdi pdbi VDD VSS ashen_replica_bias
+xbq INP INN OUTP OUTN vp vpark pdi pdbi D0 D1 D2 D3 VDD VSS ashen_biquad
+.ends ashen_single
+
+.control
+set opcheck_branches = 26
+.endc
+.include include/trim.spi
+.include include/opcheck.spi
+
+* FIGURES
+.control
+if $trim_ok eq 1 and $op_ok eq 1
+  echo "fc_mhz = $trim_fc_mhz"
+else
+  echo "fc_mhz = 0"
+end
+echo "centre_gain_db = $trim_centre_db"
+.endc
+.end
