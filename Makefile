@@ -5,7 +5,6 @@ BUILD := build
 LEAVES := ashen_transconductor ashen_cap_array ashen_hold ashen_replica_bias
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 DRAWN_LEAVES := ashen_transconductor ashen_cap_array ashen_hold
-BENCH_FILES := $(BUILD)/bench/cmloop_biquad.spi
 LVS_NETLISTS := $(DRAWN_LEAVES:%=$(BUILD)/lvs/%.spice) $(BUILD)/lvs/ashen_biquad.spice
 
 .PHONY: all netlists lvs-netlists tools test check response crossings clean
@@ -18,7 +17,7 @@ tools:
 	done
 	@test -f $(XSCHEMRC) || { echo "error: no xschemrc at $(XSCHEMRC) (is the sky130A kit installed?)" >&2; exit 1; }
 
-netlists: tools $(NETLISTS) $(BENCH_FILES)
+netlists: tools $(NETLISTS)
 
 # xschem needs its user folder, and parallel starts race on the undo file
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym | tools
@@ -26,11 +25,6 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym | tools
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(BUILD)/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
-
-# the cm_loop bench's copy of the biquad, with the loop broken at G3
-$(BUILD)/bench/cmloop_biquad.spi: spice/ashen_biquad.spice benches/include/cmloop_biquad.tcl
-	@mkdir -p $(BUILD)/bench
-	tclsh benches/include/cmloop_biquad.tcl $< $@
 
 # LVS netlists: the same schematics with their wire-load estimates left out
 lvs-netlists: tools $(LVS_NETLISTS)
@@ -70,7 +64,6 @@ crossings: netlists
 
 test: netlists
 	tclsh tests/run.tcl
-	tclsh tests/cmloop_copy.tcl
 
 # tests, then sign-off of every configuration; OPEN (all failures pending) passes
 check: test

@@ -1,24 +1,8 @@
 * IDEAL STAND-IN FOR THE ASHEN MACRO
 * Three lossless Gm-C biquads of Q = 2 and unity centre gain. Every gm scales with
-* 1/(1 + standin_step*code), so fc at code N is standin_f0/(1 + standin_step*N). The
-* replica input device is a level-1 NMOS of 12.5 uA, and the supply draws standin_ratio
-* times its current on top of it.
+* 1/(1 + standin_step*code), so fc at code N is standin_f0/(1 + standin_step*N).
 
-.subckt standin_lvt d g s b
-msky130_fd_pr__nfet_01v8_lvt d g s b standin_nmos w=1u l=1u
-.model standin_nmos nmos level=1 vto=0.5 kp=100u
-.ends
-
-* BIAS
-.subckt standin_bias vdd vss iref
-bvcm vcm vss v = 0.5*v(vdd,vss)
-bvr vr vss v = v(vcm,vss) + {standin_offset}
-riref iref vss 10k
-vgate gate vss 1
-vsense vdd drain 0
-xmr1 drain gate vss vss standin_lvt
-fsupply vdd vss vsense {standin_ratio}
-.ends
+.include standin_bias.spi
 
 * BIQUAD, V1 IS THE OUTPUT
 .subckt standin_biquad in out vdd vss d0 d1 d2 d3
