@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 DRAWN_LEAVES := ashen_transconductor ashen_cap_array ashen_hold
 LVS_NETLISTS := $(DRAWN_LEAVES:%=$(BUILD)/lvs/%.spice) $(BUILD)/lvs/ashen_biquad.spice
 
-.PHONY: all netlists lvs-netlists tools test check response crossings clean
+.PHONY: all netlists lvs-netlists tools test check response crossings plots clean
 
 all: netlists lvs-netlists
 
@@ -61,6 +61,12 @@ crossings: netlists
 	  2>&1 | tee $(BUILD)/crossings/response_mismatch.log
 	signoff sim signoff/ashen.toml startup --corner tt --samples 0 --at tramp=1m \
 	  2>&1 | tee $(BUILD)/crossings/startup_slow_ramp.log
+
+# the layout picture of the docs, committed with this rule as its generator
+plots: doc/ashen_biquad_layout.png
+
+doc/ashen_biquad_layout.png: $(BUILD)/layout/ashen_biquad.gds layout/plot_layout.py
+	klayout -zz -rd cell=ashen_biquad -rd png=$@ -rd width=900 -r layout/plot_layout.py
 
 test: netlists
 	tclsh tests/run.tcl
