@@ -17,7 +17,7 @@ set transconductor(footer_l) 0.15
 set transconductor(footer_nf) 2
 
 # TILE
-set transconductor(pitch) 1.2      ;# met2 stripe pitch, also the width of a seventh of the tile
+set transconductor(pitch) 1.2      ;# met2 stripe pitch, the tile is seven pitches wide
 set transconductor(rail) 0.48      ;# VSS and VDD rail width
 
 proc draw_ashen_transconductor {} {
@@ -56,7 +56,8 @@ proc draw_ashen_transconductor {} {
         getcell $definition child 0 0 parent ${x}um ${y}um
         identify $name
     }}
-    # Finger geometry of the kit generator: contact pitch, S/D centres, gate centres.
+    # Finger geometry of the kit generator: S/D centres, gate centres and the
+    # half width of the diffusion, all from the device origin.
     set fingers {{l nf} {
         set half [expr {$l / 2.0}]
         if {$nf > 1 && $half < 0.0925} {set half 0.0925}
@@ -67,7 +68,7 @@ proc draw_ashen_transconductor {} {
         set gates {}
         for {set i 0} {$i < $nf} {incr i} {lappend gates [expr {($i - ($nf - 1) / 2.0) * $pitch}]}
         set extent [expr {($nf * $pitch + 0.29) / 2.0}]
-        return [list $pitch $regions $gates $extent]
+        return [list $regions $gates $extent]
     }}
     set pad_half {{l} {expr {max($l - 0.16, 0.17) / 2.0 + 0.08}}}
 
@@ -75,7 +76,7 @@ proc draw_ashen_transconductor {} {
     foreach device {input load tail header footer} {
         set ${device}_fw [expr {[set ${device}_w] / double([set ${device}_nf])}]
         lassign [apply $fingers [set ${device}_l] [set ${device}_nf]] \
-            ${device}_dx ${device}_regions ${device}_gates ${device}_extent
+            ${device}_regions ${device}_gates ${device}_extent
     }
 
     # COLUMNS
@@ -94,6 +95,34 @@ proc draw_ashen_transconductor {} {
     set tail_outer [expr {$tail_gate - $tail_sd}]
     set input_gate [expr {$tail_outer + $input_sd}]
     set load_gate [expr {$column(OUTN) + $load_sd}]
+
+    # FIT
+    # The tile is laid out for single-finger signal devices and an even number of
+    # header and footer fingers. A larger device needs a larger stripe pitch.
+    foreach device {input load tail} {
+        if {[set ${device}_nf] != 1} {
+            error "ashen_transconductor: the $device device must have one finger"
+        }
+    }
+    foreach device {header footer} {
+        if {[set ${device}_nf] % 2 != 0} {
+            error "ashen_transconductor: the $device device needs an even finger count"
+        }
+    }
+    set tail_edge [expr {$tail_l / 2.0 + 0.29}]
+    set loop_x [expr {$axis + $footer_extent + 0.2}]
+    set fits [list \
+        [expr {$tail_gate - $tail_edge >= 0.3}] "M5 crosses the cell edge" \
+        [expr {$input_gate - $input_l / 2.0 - 0.29 >= 0.3}] "M1 crosses the cell edge" \
+        [expr {$input_gate + $input_l / 2.0 + 0.29 <= $axis - 0.15}] "M1 and M2 overlap" \
+        [expr {$load_gate + $load_l / 2.0 + 0.29 <= $axis - 0.15}] "M3 and M4 overlap" \
+        [expr {$header_extent <= $axis - 0.3}] "M7 crosses the cell edge" \
+        [expr {$column(PDBI) - 0.255 >= $tail_gate + max([apply $pad_half $tail_l], $tail_sd + 0.085)}] "the PDBI landing meets M5" \
+        [expr {$column(PDBI) + 0.32 <= $axis - $footer_extent}] "the PDBI landing meets M8" \
+        [expr {$loop_x + 0.255 <= $width - $tail_gate - max([apply $pad_half $tail_l], $tail_sd + 0.085)}] "the footer gate loop meets M6"]
+    foreach {fit message} $fits {
+        if {!$fit} {error "ashen_transconductor: $message, raise the stripe pitch"}
+    }
 
     # ROWS
     set nfet_pad 0.275
@@ -163,14 +192,12 @@ proc draw_ashen_transconductor {} {
     apply $rect $snap metal1 [expr {[lindex $regions end] - 0.115}] [expr {$row_b - 0.3}] [expr {$right_inner + 0.115}] [expr {$row_b + 0.3}]
 
     # FOOTER GATE
-    # L = 0.15 fingers get their poly contacts alternately at the bottom and the top;
-    # one li loop around the right side joins them and lands on the PDBI stripe.
+    # Short fingers get their poly contacts alternately at the bottom and the top,
+    # so li bars along both rows of pads are joined by a loop around the right side.
     set pad_top [expr {$footer_top + $nfet_pad}]
     set pad_bottom [expr {$footer_bottom - $nfet_pad}]
-    set loop_x [expr {$axis + $footer_extent + 0.2}]
     set first_gate [expr {$axis + [lindex $footer_gates 0]}]
-    set last_gate [expr {$axis + [lindex $footer_gates end]}]
-    apply $rect $snap locali $last_gate [expr {$pad_top - 0.085}] [expr {$loop_x + 0.085}] [expr {$pad_top + 0.085}]
+    apply $rect $snap locali $first_gate [expr {$pad_top - 0.085}] [expr {$loop_x + 0.085}] [expr {$pad_top + 0.085}]
     apply $rect $snap locali [expr {$loop_x - 0.085}] [expr {$pad_bottom - 0.085}] [expr {$loop_x + 0.085}] [expr {$pad_top + 0.085}]
     apply $rect $snap locali [expr {$column(PDBI) - 0.085}] [expr {$pad_bottom - 0.085}] [expr {$loop_x + 0.085}] [expr {$pad_bottom + 0.085}]
     apply $landing $snap $rect $mcon $via1 $column(PDBI) $pad_bottom
@@ -224,9 +251,12 @@ proc draw_ashen_transconductor {} {
     # HEAD
     set header_bottom [expr {$row_e - $header_fw / 2.0}]
     set load_top [expr {$row_d + $load_w / 2.0}]
+    # The middle region is always on head, so the PDI landing above it sits
+    # between two VDD strips.
     set regions [lmap offset $header_regions {expr {$axis + $offset}}]
+    set head_parity [expr {($header_nf / 2) % 2}]
     foreach x $regions index [lsearch -all $regions *] {
-        if {$index % 2 == 0} {
+        if {$index % 2 == $head_parity} {
             apply $rect $snap metal1 [expr {$x - 0.115}] [expr {$head_bar - 0.15}] [expr {$x + 0.115}] $header_bottom
         }
     }
@@ -234,14 +264,15 @@ proc draw_ashen_transconductor {} {
     foreach x [list $load_inner [expr {$width - $load_inner}]] {
         apply $rect $snap metal1 [expr {$x - 0.115}] $load_top [expr {$x + 0.115}] $head_bar
     }
-    set x1 [expr {min([lindex $regions 0], $load_inner) - 0.115}]
+    set outer_head [lindex $regions $head_parity]
+    set x1 [expr {min($outer_head, $load_inner) - 0.115}]
     apply $rect $snap metal1 $x1 [expr {$head_bar - 0.15}] [expr {$width - $x1}] [expr {$head_bar + 0.15}]
 
     # HEADER SOURCES AND GATE
     # The gate pads are li only, so the source strips pass over the gate bar to VDD.
     set header_top [expr {$row_e + $header_fw / 2.0}]
     foreach x $regions index [lsearch -all $regions *] {
-        if {$index % 2 == 1} {
+        if {$index % 2 != $head_parity} {
             apply $rect $snap metal1 [expr {$x - 0.115}] $header_top [expr {$x + 0.115}] [expr {$height - $rail}]
         }
     }
