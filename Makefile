@@ -38,6 +38,15 @@ $(BUILD)/lvs/%.spice: xschem/%.sch xschem/%.sym | tools
 $(BUILD)/lvs/ashen_biquad.spice: spice/ashen_biquad.spice layout/lvs_netlist.tcl $(DRAWN_LEAVES:%=$(BUILD)/lvs/%.spice)
 	tclsh layout/lvs_netlist.tcl $@ spice/ashen_biquad.spice $(DRAWN_LEAVES:%=$(BUILD)/lvs/%.spice)
 
+# layout of one biquad: Magic draws it from the cell scripts through the batch driver
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+.PHONY: layout
+layout: $(BUILD)/layout/ashen_biquad.gds
+
+$(BUILD)/layout/ashen_biquad.gds: $(wildcard layout/*.tcl)
+	@command -v magic >/dev/null || { echo "error: magic not found on PATH" >&2; exit 1; }
+	ASHEN_CELL=ashen_biquad magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl
+
 # filter at tt: trimmed code, centre frequency, centre gain, 1 MHz attenuation
 response: netlists
 	signoff sim signoff/ashen.toml response --corner tt
