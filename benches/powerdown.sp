@@ -11,6 +11,10 @@ ASHEN power-down supply current
 
 .include include/opcheck.spi
 
+* Trapezoidal integration rings i(vdd) by tens of uA from step to step in the hold,
+* which swamps a sub-uA average, so this deck integrates with gear.
+.options method=gear
+
 .control
 
 * ENABLED START, THEN PD

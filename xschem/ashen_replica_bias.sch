@@ -9,7 +9,7 @@ T {ERROR AMPLIFIER AND HOLD SWITCH} -50 -460 0 0 0.3 0.3 {}
 T {START-UP AND VR PARK} 750 -460 0 0 0.3 0.3 {}
 T {PD BUFFER} 1350 -460 0 0 0.3 0.3 {}
 T {VCM AND VPARK DIVIDERS} -450 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -300 0 0 {name=MR7 L=0.5 W=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -400 -300 0 0 {name=MR7 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} -380 -330 0 0 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} -380 -300 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} -380 -270 0 0 {name=l4 lab=rhead}
 T {header, half the unit width for half its current} -360 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -180 0 0 {name=MR3 L=1 W=1.6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -180 0 0 {name=MR3 L=1 W=1.45 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} -380 -210 0 0 {name=l6 lab=rhead}
 C {devices/lab_pin.sym} -380 -180 0 0 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} -380 -150 0 0 {name=l8 lab=vr}
 T {replica load, as unit M3} -360 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -60 0 0 {name=MR1 L=0.5 W=2.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -60 0 0 {name=MR1 L=1.75 W=2.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} -380 -90 0 0 {name=l10 lab=vr}
 C {devices/lab_pin.sym} -380 -60 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} -380 -30 0 0 {name=l12 lab=rtail}
 T {replica input, as unit M1} -360 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 60 0 0 {name=MR5 L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -400 60 0 0 {name=MR5 L=1.5 W=1.75 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -209,7 +209,7 @@ C {devices/lab_pin.sym} 1300 -210 0 0 {name=l78 lab=vr}
 C {devices/lab_pin.sym} 1300 -180 0 0 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 1300 -150 0 0 {name=l80 lab=VPARK}
 T {parks vr at VPARK in power-down} 1320 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 360 0 0 {name=MV1 L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -400 360 0 0 {name=MV1 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -218,8 +218,8 @@ C {devices/lab_pin.sym} -420 360 0 0 {name=l81 lab=PDI}
 C {devices/lab_pin.sym} -380 330 0 0 {name=l82 lab=VDD}
 C {devices/lab_pin.sym} -380 360 0 0 {name=l83 lab=VDD}
 C {devices/lab_pin.sym} -380 390 0 0 {name=l84 lab=vtop}
-T {vcm divider on only while enabled} -360 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=MB2 L=0.15 W=2 nf=1 mult=1
+T {vcm divider on only while enabled; L = 0.5 for its off leakage} -360 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=MB2 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -228,7 +228,7 @@ C {devices/lab_pin.sym} 1380 -300 0 0 {name=l85 lab=PD}
 C {devices/lab_pin.sym} 1420 -330 0 0 {name=l86 lab=VDD}
 C {devices/lab_pin.sym} 1420 -300 0 0 {name=l87 lab=VDD}
 C {devices/lab_pin.sym} 1420 -270 0 0 {name=l88 lab=PDBI}
-T {drives 36 footers, 0.4 pF} 1440 -320 0 0 0.2 0.2 {}
+T {drives 69 footers and the replica footer, 0.5 pF; L = 0.5 for its off leakage} 1440 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -180 0 0 {name=MB1 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -239,7 +239,7 @@ C {devices/lab_pin.sym} 1420 -210 0 0 {name=l90 lab=PDBI}
 C {devices/lab_pin.sym} 1420 -180 0 0 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 1420 -150 0 0 {name=l92 lab=VSS}
 T {PDBI falls in 2 ns at ss} 1440 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -60 0 0 {name=MB4 L=0.15 W=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -60 0 0 {name=MB4 L=0.5 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -248,7 +248,7 @@ C {devices/lab_pin.sym} 1380 -60 0 0 {name=l93 lab=PDBI}
 C {devices/lab_pin.sym} 1420 -90 0 0 {name=l94 lab=VDD}
 C {devices/lab_pin.sym} 1420 -60 0 0 {name=l95 lab=VDD}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l96 lab=PDI}
-T {drives 36 headers and 12 hold switches, 0.5 pF} 1440 -80 0 0 0.2 0.2 {}
+T {drives 69 headers, the replica header and 12 hold switches, 1.4 pF; L = 0.5 for leakage} 1440 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 60 0 0 {name=MB3 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -372,7 +372,7 @@ C {devices/lab_pin.sym} 1020 400 0 0 {name=l136 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CH1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 170 0 0 {name=l137 lab=VP}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l138 lab=VSS}
-T {Vp hold, 4 pF: dominant pole with the 72 load gates, and it holds the charge the loads give up in power-down} 820 180 0 0 0.2 0.2 {}
+T {Vp hold, 4 pF: dominant pole with the 138 load gates, and it holds the charge the loads give up in power-down} 820 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=CK1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 170 0 0 {name=l139 lab=VPARK}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l140 lab=VSS}

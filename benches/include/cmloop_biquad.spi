@@ -4,26 +4,37 @@
 
 .subckt cmloop_biquad INP INN OUTP OUTN v2p v2n G3P G3N VP VPARK PDI PDBI D0 D1 D2 D3 VDD VSS
 
-* G1 INPUT, 3 UNITS
+* G1 INPUT, 6 UNITS
 xg1a INP INN OUTP OUTN VP PDI PDBI VDD VSS ashen_transconductor
 xg1b INP INN OUTP OUTN VP PDI PDBI VDD VSS ashen_transconductor
 xg1c INP INN OUTP OUTN VP PDI PDBI VDD VSS ashen_transconductor
+xg1d INP INN OUTP OUTN VP PDI PDBI VDD VSS ashen_transconductor
+xg1e INP INN OUTP OUTN VP PDI PDBI VDD VSS ashen_transconductor
+xg1f INP INN OUTP OUTN VP PDI PDBI VDD VSS ashen_transconductor
 
-* G2 V1 TO V2, 4 UNITS
+* G2 V1 TO V2, 6 UNITS
 xg2a OUTP OUTN v2p v2n VP PDI PDBI VDD VSS ashen_transconductor
 xg2b OUTP OUTN v2p v2n VP PDI PDBI VDD VSS ashen_transconductor
 xg2c OUTP OUTN v2p v2n VP PDI PDBI VDD VSS ashen_transconductor
 xg2d OUTP OUTN v2p v2n VP PDI PDBI VDD VSS ashen_transconductor
+xg2e OUTP OUTN v2p v2n VP PDI PDBI VDD VSS ashen_transconductor
+xg2f OUTP OUTN v2p v2n VP PDI PDBI VDD VSS ashen_transconductor
 
-* G3 V2 BACK TO V1, CROSSED, 4 UNITS, INPUTS BROKEN OUT
+* G3 V2 BACK TO V1, CROSSED, 6 UNITS, INPUTS BROKEN OUT
 xg3a G3P G3N OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
 xg3b G3P G3N OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
 xg3c G3P G3N OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
 xg3d G3P G3N OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
+xg3e G3P G3N OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
+xg3f G3P G3N OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
 
-* G4 DAMPING ON V1, CROSSED, 2 UNITS
+* G4 DAMPING ON V1, CROSSED, 5 UNITS
 xg4a OUTP OUTN OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
 xg4b OUTP OUTN OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
+xg4c OUTP OUTN OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
+xg4d OUTP OUTN OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
+xg4e OUTP OUTN OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
+
 
 * INTEGRATING CAPACITORS
 xca1 OUTP OUTN D0 D1 D2 D3 VSS ashen_cap_array
@@ -33,7 +44,7 @@ xca2 v2p v2n D0 D1 D2 D3 VSS ashen_cap_array
 xhold OUTP OUTN v2p v2n VPARK PDI VSS ashen_hold
 
 * WIRE LOAD ESTIMATES
-* Each integrator net runs across thirteen units and one array, about 300 um of metal.
+* Each integrator net runs across twenty-three smaller units and one array, about 300 um of metal.
 cw1p OUTP VSS 30f
 cw1n OUTN VSS 30f
 cw2p v2p VSS 30f

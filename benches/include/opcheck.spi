@@ -1,5 +1,5 @@
 * Include where the operating point is to be checked: it runs op and sets op_ok to 1 when
-* |VR - VCM| < 5 mV, |output CM - VDD/2| < 60 mV and the VDD current is 0.5 to 1.5 times 78 Id(replica), 39 units of two branches, else 0.
+* |VR - VCM| < 5 mV, |output CM - VDD/2| < 60 mV and the VDD current is 0.5 to 1.5 times 138 Id(replica), 69 units of two branches, else 0.
 .control
 save outp outn vdd#branch xdut.xbias.vr xdut.xbias.vcm @m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[id]
 
@@ -22,7 +22,7 @@ let opcheck_id = @m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[id]
 * VR, COMMON MODE AND SUPPLY CURRENT
 let opcheck_vr_mv = 1e3*(opcheck_vr - opcheck_vcm)
 let opcheck_cm_mv = 1e3*(opcheck_cm - opcheck_vdd/2)
-let opcheck_current_ratio = opcheck_idd/(78*abs(opcheck_id) + 1e-15)
+let opcheck_current_ratio = opcheck_idd/(138*abs(opcheck_id) + 1e-15)
 echo "opcheck_vr_mv = $&opcheck_vr_mv"
 echo "opcheck_cm_mv = $&opcheck_cm_mv"
 echo "opcheck_current_ratio = $&opcheck_current_ratio"
