@@ -534,9 +534,10 @@ Design failures
     (scratch response run). Fix: smaller units. The 4/0.5 header then cost 1.6%
     of gm at ss_hot and the larger G1 gates of failure 13 slowed biquads 1 and 2,
     and the final unit is 15.3 um.
-11. **Bench counts of the replica branches.** At 45, 57 and 69 units the shared
-    operating-point check read 1.15 to 1.18 with the old count of 78 (scratch noise
-    runs). Fixed in the shared check (138 branches). The bias loop bench keeps its
+11. **Bench counts of the replica branches.** At 45 units the shared
+    operating-point check read 1.17 to 1.19 with the old count of 78 (scratch noise
+    runs), and at 69 units it would read 1.77 and void every bench. Fixed in the
+    shared check (138 branches). The bias loop bench keeps its
     own count of 78 and fails its operating-point check until it is updated.
 12. **Long load.** A 1.45/2 load brought the load gm under half the input's and
     the ss_hot noise from 215.9 to 209.6 uV (scratch noise run), but Vp at ss_cold
