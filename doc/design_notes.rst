@@ -245,7 +245,7 @@ of its own size.
      - bottom plate switched to VSS
    * - switches
      - nfet_01v8, L = 0.15, 3 um a unit (3/1, 6/2, 12/4, 24/8 as W/nf)
-     - about 25 ohm for 8Cu at ss_cold, w Ron C near 0.01 at 15 MHz
+     - about 38 ohm for 8Cu at ss_cold (scratch op deck), w Ron C 0.015 at 15 MHz with the MIM high
    * - bottom-plate parasitic
      - 5.56 fF a switched unit, one capacitor a bit node
      - left out of the LVS netlist

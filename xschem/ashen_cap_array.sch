@@ -7,7 +7,7 @@ E {}
 T {Unit Cu = 15.3 x 15.3 um cap_mim_m3_1, 0.48 pF. C0 = 4 units plus about 0.7 pF of cell
 and wire parasitics, so the bottom step is 18% and codes 0 to 15 span 3.65 to 1. Top plate (c0) on the signal node.} -300 -420 0 0 0.2 0.2 {}
 T {Switches: nfet_01v8 L = 0.15, 3 um a unit;
-24 um on 8Cu gives about 25 ohm at ss_cold, w Ron C near 0.01 at 15 MHz.} -300 -360 0 0 0.2 0.2 {}
+24 um on 8Cu gives about 38 ohm at ss_cold, w Ron C 0.015 at 15 MHz with the MIM high.} -300 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=CFP model=cap_mim_m3_1 W=15.3 L=15.3 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=l1 lab=P}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l2 lab=VSS}
