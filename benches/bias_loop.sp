@@ -24,7 +24,8 @@ let vr_vcm_mv = 1000*(v(xdut.xbias.vr) - v(xdut.xbias.vcm))
 let ocm_mv = 1000*((v(outp) + v(outn))/2 - v(vdd)/2)
 let idd_ua = -1e6*i(vdd)
 let irep_ua = 1e6*@m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[id]
-let idd_ratio = idd_ua/(78*irep_ua)
+* 69 units of two branches
+let idd_ratio = idd_ua/(138*irep_ua)
 echo "vp_v = $&vp_v"
 echo "vr_vcm_mv = $&vr_vcm_mv"
 echo "ocm_mv = $&ocm_mv"

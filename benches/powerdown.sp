@@ -12,6 +12,10 @@ xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen
 
 .include include/opcheck.spi
 
+* Trapezoidal integration rings i(vdd) by tens of uA from step to step in the hold,
+* which swamps a sub-uA average, so this deck integrates with gear.
+.options method=gear
+
 .control
 
 * ENABLED START, THEN PD

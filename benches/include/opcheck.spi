@@ -1,10 +1,10 @@
 * Include where the operating point is to be checked: it runs op and sets op_ok to 1 when
 * |VR - VCM| < 5 mV, |output CM - VDD/2| < 60 mV and the VDD current is 0.5 to 1.5 times Id(replica)
 * for each branch, else 0. A deck that holds less than the whole filter sets opcheck_branches first.
-* The whole filter has 39 units of two branches.
+* The whole filter has 69 units of two branches.
 .control
 if $?opcheck_branches eq 0
-  set opcheck_branches = 78
+  set opcheck_branches = 138
 end
 save outp outn vdd#branch xdut.xbias.vr xdut.xbias.vcm @m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[id]
 

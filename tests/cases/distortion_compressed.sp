@@ -1,5 +1,6 @@
 Stand-in output compressed 3 dB below its AC gain
 * expect distortion_gain_deviation_db -3.3 -2.9
+* expect compression_db 2.95 3.20
 * expect hd3_dbc 0 0
 .param vdd=1.8
 .param standin_f0=27.75e6 standin_step=0.17 standin_offset=0 standin_ratio=72 standin_rnoise=1

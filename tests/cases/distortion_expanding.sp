@@ -1,5 +1,6 @@
 Stand-in third harmonic from an expanding cubic term of known size
 * expect hd3_dbc -45.3 -45.0
+* expect compression_db -0.19 -0.15
 * expect distortion_gain_15mhz_db 0.1 0.2
 .param vdd=1.8
 .param standin_f0=27.75e6 standin_step=0.17 standin_offset=0 standin_ratio=72 standin_rnoise=1

@@ -17,3 +17,9 @@ vsense vdd drain 0
 xmr1 drain gate vss vss standin_lvt
 fsupply vdd vss vsense {standin_ratio}
 .ends
+
+* The stand-in draws standin_ratio replica currents against the 78 of its operating-point
+* check, whatever the unit count of the product.
+.control
+set opcheck_branches = 78
+.endc
