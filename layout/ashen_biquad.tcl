@@ -1,8 +1,8 @@
 # UNIT COUNTS
-set biquad(g1_units) 3     ;# input, INP/INN to V1
-set biquad(g2_units) 4     ;# V1 to V2
-set biquad(g3_units) 4     ;# V2 back to V1, crossed
-set biquad(g4_units) 2     ;# V1 to V1, crossed, damping
+set biquad(g1_units) 6     ;# input, INP/INN to V1
+set biquad(g2_units) 6     ;# V1 to V2
+set biquad(g3_units) 6     ;# V2 back to V1, crossed
+set biquad(g4_units) 5     ;# V1 to V1, crossed, damping
 
 # FLOORPLAN
 set biquad(array_gap) 6.0  ;# between the two arrays, holds the VSS strap

@@ -1,7 +1,7 @@
 # SIZES
-set unit_width 20.1                 ;# unit Cu of 0.82 pF (um)
-set unit_length 20.1
-set fixed_units 5                   ;# C0 a side, Cu/C0 near 0.19 with the cell parasitics
+set unit_width 14.05                 ;# unit Cu of 0.82 pF (um)
+set unit_length 14.05
+set fixed_units 4                   ;# C0 a side, Cu/C0 near 0.19 with the cell parasitics
 set bit_units {1 2 4 8}             ;# units a side for D0 D1 D2 D3
 set switch_width {3 6 12 24}        ;# total a bit (um), scaled with its caps for w Ron C under 0.02
 set switch_length {0.15 0.15 0.15 0.15} ;# minimum length for the lowest Ron

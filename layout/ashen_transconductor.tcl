@@ -1,17 +1,17 @@
 # DEVICE SIZES
 # W is the total width of a device and nf its finger count, as in the schematic.
-set transconductor(input_w) 2.5    ;# M1 M2 nfet_01v8_lvt, gm near 0.2 mS with a wide overdrive
-set transconductor(input_l) 0.5
+set transconductor(input_w) 2.2    ;# M1 M2 nfet_01v8_lvt, gm near 0.2 mS with a wide overdrive
+set transconductor(input_l) 1.75
 set transconductor(input_nf) 1
-set transconductor(load_w) 1.6     ;# M3 M4 pfet_01v8_lvt loads in saturation, lvt keeps Vp up at ss_cold
+set transconductor(load_w) 1.45     ;# M3 M4 pfet_01v8_lvt loads in saturation, lvt keeps Vp up at ss_cold
 set transconductor(load_l) 1
 set transconductor(load_nf) 1
-set transconductor(tail_w) 2       ;# M5 M6 nfet_01v8 triode tail, higher threshold keeps r below 1
-set transconductor(tail_l) 1
+set transconductor(tail_w) 1.75       ;# M5 M6 nfet_01v8 triode tail, higher threshold keeps r below 1
+set transconductor(tail_l) 1.5
 set transconductor(tail_nf) 1
-set transconductor(header_w) 8     ;# M7 pfet_01v8, L = 0.5 cuts its off leakage in power-down
+set transconductor(header_w) 4     ;# M7 pfet_01v8, L = 0.5 cuts its off leakage in power-down
 set transconductor(header_l) 0.5
-set transconductor(header_nf) 4
+set transconductor(header_nf) 2
 set transconductor(footer_w) 4     ;# M8 nfet_01v8, under 10 mV of drop at 40 uA
 set transconductor(footer_l) 0.15
 set transconductor(footer_nf) 2

@@ -8,11 +8,11 @@ T {Unit Cu = 15.3 x 15.3 um cap_mim_m3_1, 0.48 pF. C0 = 4 units plus about 0.7 p
 and wire parasitics, so the bottom step is 18% and codes 0 to 15 span 3.65 to 1. Top plate (c0) on the signal node.} -300 -420 0 0 0.2 0.2 {}
 T {Switches: nfet_01v8 L = 0.15, 3 um a unit;
 24 um on 8Cu gives about 38 ohm at ss_cold, w Ron C 0.015 at 15 MHz with the MIM high.} -300 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=CFP model=cap_mim_m3_1 W=15.3 L=15.3 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=CFP model=cap_mim_m3_1 W=14.05 L=14.05 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=l1 lab=P}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l2 lab=VSS}
 T {C0, 4 units} 20 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -200 0 0 {name=CU0P model=cap_mim_m3_1 W=15.3 L=15.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -200 0 0 {name=CU0P model=cap_mim_m3_1 W=14.05 L=14.05 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 160 -230 0 0 {name=l3 lab=P}
 C {devices/lab_pin.sym} 160 -170 0 0 {name=l4 lab=b0p}
 C {sky130_fd_pr/nfet_01v8.sym} 160 -110 0 0 {name=M0P L=0.15 W=3 nf=1 mult=1
@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 180 -140 0 0 {name=l6 lab=b0p}
 C {devices/lab_pin.sym} 180 -110 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 180 -80 0 0 {name=l8 lab=VSS}
 T {1Cu, 3 um} 190 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -200 0 0 {name=CU1P model=cap_mim_m3_1 W=15.3 L=15.3 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -200 0 0 {name=CU1P model=cap_mim_m3_1 W=14.05 L=14.05 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -230 0 0 {name=l9 lab=P}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l10 lab=b1p}
 C {sky130_fd_pr/nfet_01v8.sym} 320 -110 0 0 {name=M1P L=0.15 W=6 nf=2 mult=1
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 340 -140 0 0 {name=l12 lab=b1p}
 C {devices/lab_pin.sym} 340 -110 0 0 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 340 -80 0 0 {name=l14 lab=VSS}
 T {2Cu, 6 um} 350 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -200 0 0 {name=CU2P model=cap_mim_m3_1 W=15.3 L=15.3 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -200 0 0 {name=CU2P model=cap_mim_m3_1 W=14.05 L=14.05 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -230 0 0 {name=l15 lab=P}
 C {devices/lab_pin.sym} 480 -170 0 0 {name=l16 lab=b2p}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -110 0 0 {name=M2P L=0.15 W=12 nf=4 mult=1
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 500 -140 0 0 {name=l18 lab=b2p}
 C {devices/lab_pin.sym} 500 -110 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 500 -80 0 0 {name=l20 lab=VSS}
 T {4Cu, 12 um} 510 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -200 0 0 {name=CU3P model=cap_mim_m3_1 W=15.3 L=15.3 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -200 0 0 {name=CU3P model=cap_mim_m3_1 W=14.05 L=14.05 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -230 0 0 {name=l21 lab=P}
 C {devices/lab_pin.sym} 640 -170 0 0 {name=l22 lab=b3p}
 C {sky130_fd_pr/nfet_01v8.sym} 640 -110 0 0 {name=M3P L=0.15 W=24 nf=8 mult=1
@@ -64,11 +64,11 @@ C {devices/lab_pin.sym} 660 -140 0 0 {name=l24 lab=b3p}
 C {devices/lab_pin.sym} 660 -110 0 0 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 660 -80 0 0 {name=l26 lab=VSS}
 T {8Cu, 24 um} 670 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CFN model=cap_mim_m3_1 W=15.3 L=15.3 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CFN model=cap_mim_m3_1 W=14.05 L=14.05 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l27 lab=N}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l28 lab=VSS}
 T {C0, 4 units} 20 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 200 0 0 {name=CU0N model=cap_mim_m3_1 W=15.3 L=15.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 200 0 0 {name=CU0N model=cap_mim_m3_1 W=14.05 L=14.05 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 160 170 0 0 {name=l29 lab=N}
 C {devices/lab_pin.sym} 160 230 0 0 {name=l30 lab=b0n}
 C {sky130_fd_pr/nfet_01v8.sym} 160 290 0 0 {name=M0N L=0.15 W=3 nf=1 mult=1
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 180 260 0 0 {name=l32 lab=b0n}
 C {devices/lab_pin.sym} 180 290 0 0 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 180 320 0 0 {name=l34 lab=VSS}
 T {1Cu, 3 um} 190 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 200 0 0 {name=CU1N model=cap_mim_m3_1 W=15.3 L=15.3 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 200 0 0 {name=CU1N model=cap_mim_m3_1 W=14.05 L=14.05 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l35 lab=N}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l36 lab=b1n}
 C {sky130_fd_pr/nfet_01v8.sym} 320 290 0 0 {name=M1N L=0.15 W=6 nf=2 mult=1
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 340 260 0 0 {name=l38 lab=b1n}
 C {devices/lab_pin.sym} 340 290 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 340 320 0 0 {name=l40 lab=VSS}
 T {2Cu, 6 um} 350 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 200 0 0 {name=CU2N model=cap_mim_m3_1 W=15.3 L=15.3 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 200 0 0 {name=CU2N model=cap_mim_m3_1 W=14.05 L=14.05 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 480 170 0 0 {name=l41 lab=N}
 C {devices/lab_pin.sym} 480 230 0 0 {name=l42 lab=b2n}
 C {sky130_fd_pr/nfet_01v8.sym} 480 290 0 0 {name=M2N L=0.15 W=12 nf=4 mult=1
@@ -107,7 +107,7 @@ C {devices/lab_pin.sym} 500 260 0 0 {name=l44 lab=b2n}
 C {devices/lab_pin.sym} 500 290 0 0 {name=l45 lab=VSS}
 C {devices/lab_pin.sym} 500 320 0 0 {name=l46 lab=VSS}
 T {4Cu, 12 um} 510 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 200 0 0 {name=CU3N model=cap_mim_m3_1 W=15.3 L=15.3 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 200 0 0 {name=CU3N model=cap_mim_m3_1 W=14.05 L=14.05 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 170 0 0 {name=l47 lab=N}
 C {devices/lab_pin.sym} 640 230 0 0 {name=l48 lab=b3n}
 C {sky130_fd_pr/nfet_01v8.sym} 640 290 0 0 {name=M3N L=0.15 W=24 nf=8 mult=1
