@@ -46,10 +46,14 @@ xca2 v2p v2n D0 D1 D2 D3 VSS ashen_cap_array
 xhold OUTP OUTN v2p v2n VPARK PDI VSS ashen_hold
 
 * WIRE LOAD ESTIMATES
-* Each integrator net runs across twenty-three smaller units and one array, about 300 um of metal.
-cw1p OUTP VSS 30f
-cw1n OUTN VSS 30f
-cw2p v2p VSS 30f
-cw2n v2n VSS 30f
+* Taken from the extracted biquad: the met3 buses over the row, the risers and the array
+* straps, less the 2 fF a unit output that the unit's own schematic carries. The P and N
+* buses of a pair run side by side.
+cw1p OUTP VSS 115f
+cw1n OUTN VSS 115f
+cw1 OUTP OUTN 45f
+cw2p v2p VSS 85f
+cw2n v2n VSS 85f
+cw2 v2p v2n 30f
 
 .ends ashen_biquad

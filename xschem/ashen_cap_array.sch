@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {Unit Cu = 15.3 x 15.3 um cap_mim_m3_1, 0.48 pF. C0 = 4 units plus about 0.7 pF of cell
-and wire parasitics, so the bottom step is 18% and codes 0 to 15 span 3.65 to 1. Top plate (c0) on the signal node.} -300 -420 0 0 0.2 0.2 {}
+T {Unit Cu = 14.05 x 14.05 um cap_mim_m3_1, 0.41 pF. C0 = 4 units plus the cell, wire and array
+parasitics; the unit was set on the extracted biquad so ss_hot reads at least 14.5 MHz at code 0
+and ff_cold at most 15.5 MHz at code 15. Top plate (c0) on the signal node.} -300 -420 0 0 0.2 0.2 {}
 T {Switches: nfet_01v8 L = 0.15, 3 um a unit;
 24 um on 8Cu gives about 38 ohm at ss_cold, w Ron C 0.015 at 15 MHz with the MIM high.} -300 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=CFP model=cap_mim_m3_1 W=14.05 L=14.05 MF=4 spiceprefix=X}
@@ -127,29 +128,61 @@ C {devices/ipin.sym} -300 -110 0 0 {name=p4 lab=D1}
 C {devices/ipin.sym} -300 -80 0 0 {name=p5 lab=D2}
 C {devices/ipin.sym} -300 -50 0 0 {name=p6 lab=D3}
 C {devices/iopin.sym} -300 -20 0 0 {name=p7 lab=VSS}
-T {Bottom plates: met3 of each switched unit to substrate, 5.56 fF a unit for a 15.58 um plate
-at 12.37 aF/um2 and 40.99 aF/um (Magic sky130A extraction); left out of the LVS netlist} 160 440 0 0 0.2 0.2 {}
-C {devices/capa.sym} 220 -40 0 0 {name=CB0P m=1 value=5.56f footprint=1206 device="bottom plate" lvs_ignore=open}
+T {Drawn array parasitics, from the extracted biquad; left out of the LVS netlist.
+CB: each bit's bottom-plate node (plate, met2 tracks, met3 bus) to VSS and its neighbours.
+CT: top plate over each unit's met3 plate, 19.3 fF a unit, in parallel with the MIM.
+CF: the same on the C0 units, whose bottom plates are VSS.} 160 440 0 0 0.2 0.2 {}
+C {devices/capa.sym} 220 -40 0 0 {name=CB0P m=1 value=23f footprint=1206 device="bottom plate" lvs_ignore=open}
 C {devices/lab_pin.sym} 220 -70 0 0 {name=lb0p1 lab=b0p}
 C {devices/lab_pin.sym} 220 -10 0 0 {name=lb0p2 lab=VSS}
-C {devices/capa.sym} 380 -40 0 0 {name=CB1P m=1 value=11.12f footprint=1206 device="bottom plate" lvs_ignore=open}
+C {devices/capa.sym} 380 -40 0 0 {name=CB1P m=1 value=42f footprint=1206 device="bottom plate" lvs_ignore=open}
 C {devices/lab_pin.sym} 380 -70 0 0 {name=lb1p1 lab=b1p}
 C {devices/lab_pin.sym} 380 -10 0 0 {name=lb1p2 lab=VSS}
-C {devices/capa.sym} 540 -40 0 0 {name=CB2P m=1 value=22.24f footprint=1206 device="bottom plate" lvs_ignore=open}
+C {devices/capa.sym} 540 -40 0 0 {name=CB2P m=1 value=100f footprint=1206 device="bottom plate" lvs_ignore=open}
 C {devices/lab_pin.sym} 540 -70 0 0 {name=lb2p1 lab=b2p}
 C {devices/lab_pin.sym} 540 -10 0 0 {name=lb2p2 lab=VSS}
-C {devices/capa.sym} 700 -40 0 0 {name=CB3P m=1 value=44.48f footprint=1206 device="bottom plate" lvs_ignore=open}
+C {devices/capa.sym} 700 -40 0 0 {name=CB3P m=1 value=138f footprint=1206 device="bottom plate" lvs_ignore=open}
 C {devices/lab_pin.sym} 700 -70 0 0 {name=lb3p1 lab=b3p}
 C {devices/lab_pin.sym} 700 -10 0 0 {name=lb3p2 lab=VSS}
-C {devices/capa.sym} 220 360 0 0 {name=CB0N m=1 value=5.56f footprint=1206 device="bottom plate" lvs_ignore=open}
+C {devices/capa.sym} 220 360 0 0 {name=CB0N m=1 value=23f footprint=1206 device="bottom plate" lvs_ignore=open}
 C {devices/lab_pin.sym} 220 330 0 0 {name=lb0n1 lab=b0n}
 C {devices/lab_pin.sym} 220 390 0 0 {name=lb0n2 lab=VSS}
-C {devices/capa.sym} 380 360 0 0 {name=CB1N m=1 value=11.12f footprint=1206 device="bottom plate" lvs_ignore=open}
+C {devices/capa.sym} 380 360 0 0 {name=CB1N m=1 value=42f footprint=1206 device="bottom plate" lvs_ignore=open}
 C {devices/lab_pin.sym} 380 330 0 0 {name=lb1n1 lab=b1n}
 C {devices/lab_pin.sym} 380 390 0 0 {name=lb1n2 lab=VSS}
-C {devices/capa.sym} 540 360 0 0 {name=CB2N m=1 value=22.24f footprint=1206 device="bottom plate" lvs_ignore=open}
+C {devices/capa.sym} 540 360 0 0 {name=CB2N m=1 value=100f footprint=1206 device="bottom plate" lvs_ignore=open}
 C {devices/lab_pin.sym} 540 330 0 0 {name=lb2n1 lab=b2n}
 C {devices/lab_pin.sym} 540 390 0 0 {name=lb2n2 lab=VSS}
-C {devices/capa.sym} 700 360 0 0 {name=CB3N m=1 value=44.48f footprint=1206 device="bottom plate" lvs_ignore=open}
+C {devices/capa.sym} 700 360 0 0 {name=CB3N m=1 value=138f footprint=1206 device="bottom plate" lvs_ignore=open}
 C {devices/lab_pin.sym} 700 330 0 0 {name=lb3n1 lab=b3n}
 C {devices/lab_pin.sym} 700 390 0 0 {name=lb3n2 lab=VSS}
+C {devices/capa.sym} 260 -40 0 0 {name=CT0P m=1 value=19.3f footprint=1206 device="top to bottom plate" lvs_ignore=open}
+C {devices/lab_pin.sym} 260 -70 0 0 {name=lt0p1 lab=P}
+C {devices/lab_pin.sym} 260 -10 0 0 {name=lt0p2 lab=b0p}
+C {devices/capa.sym} 420 -40 0 0 {name=CT1P m=1 value=38.6f footprint=1206 device="top to bottom plate" lvs_ignore=open}
+C {devices/lab_pin.sym} 420 -70 0 0 {name=lt1p1 lab=P}
+C {devices/lab_pin.sym} 420 -10 0 0 {name=lt1p2 lab=b1p}
+C {devices/capa.sym} 580 -40 0 0 {name=CT2P m=1 value=77.2f footprint=1206 device="top to bottom plate" lvs_ignore=open}
+C {devices/lab_pin.sym} 580 -70 0 0 {name=lt2p1 lab=P}
+C {devices/lab_pin.sym} 580 -10 0 0 {name=lt2p2 lab=b2p}
+C {devices/capa.sym} 740 -40 0 0 {name=CT3P m=1 value=154.4f footprint=1206 device="top to bottom plate" lvs_ignore=open}
+C {devices/lab_pin.sym} 740 -70 0 0 {name=lt3p1 lab=P}
+C {devices/lab_pin.sym} 740 -10 0 0 {name=lt3p2 lab=b3p}
+C {devices/capa.sym} 100 -40 0 0 {name=CFP m=1 value=77f footprint=1206 device="C0 top to bottom plate" lvs_ignore=open}
+C {devices/lab_pin.sym} 100 -70 0 0 {name=lfp1 lab=P}
+C {devices/lab_pin.sym} 100 -10 0 0 {name=lfp2 lab=VSS}
+C {devices/capa.sym} 260 360 0 0 {name=CT0N m=1 value=19.3f footprint=1206 device="top to bottom plate" lvs_ignore=open}
+C {devices/lab_pin.sym} 260 330 0 0 {name=lt0n1 lab=N}
+C {devices/lab_pin.sym} 260 390 0 0 {name=lt0n2 lab=b0n}
+C {devices/capa.sym} 420 360 0 0 {name=CT1N m=1 value=38.6f footprint=1206 device="top to bottom plate" lvs_ignore=open}
+C {devices/lab_pin.sym} 420 330 0 0 {name=lt1n1 lab=N}
+C {devices/lab_pin.sym} 420 390 0 0 {name=lt1n2 lab=b1n}
+C {devices/capa.sym} 580 360 0 0 {name=CT2N m=1 value=77.2f footprint=1206 device="top to bottom plate" lvs_ignore=open}
+C {devices/lab_pin.sym} 580 330 0 0 {name=lt2n1 lab=N}
+C {devices/lab_pin.sym} 580 390 0 0 {name=lt2n2 lab=b2n}
+C {devices/capa.sym} 740 360 0 0 {name=CT3N m=1 value=154.4f footprint=1206 device="top to bottom plate" lvs_ignore=open}
+C {devices/lab_pin.sym} 740 330 0 0 {name=lt3n1 lab=N}
+C {devices/lab_pin.sym} 740 390 0 0 {name=lt3n2 lab=b3n}
+C {devices/capa.sym} 100 360 0 0 {name=CFN m=1 value=77f footprint=1206 device="C0 top to bottom plate" lvs_ignore=open}
+C {devices/lab_pin.sym} 100 330 0 0 {name=lfn1 lab=N}
+C {devices/lab_pin.sym} 100 390 0 0 {name=lfn2 lab=VSS}
