@@ -9,7 +9,7 @@ LVS_NETLISTS := $(DRAWN_LEAVES:%=$(BUILD)/lvs/%.spice) $(BUILD)/lvs/ashen_biquad
 
 .PHONY: all netlists lvs-netlists tools test check response crossings plots clean
 
-all: netlists lvs-netlists
+all: netlists lvs-netlists layout
 
 tools:
 	@for tool in xschem ngspice signoff tclsh; do \
@@ -81,7 +81,7 @@ test: netlists
 	tclsh tests/run.tcl
 
 # tests, then sign-off of every configuration; OPEN (all failures pending) passes
-check: test
+check: test lvs-netlists layout
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

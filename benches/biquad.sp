@@ -17,7 +17,8 @@ xbq INP INN OUTP OUTN vp vpark pdi pdbi D0 D1 D2 D3 VDD VSS ashen_biquad
 .ends ashen_single
 
 .control
-set opcheck_branches = 26
+* 23 units of two branches
+set opcheck_branches = 46
 .endc
 .include include/trim.spi
 .include include/opcheck.spi
