@@ -2,8 +2,8 @@ Design notes
 ============
 
 These notes record how the cell, the biquad and the capacitor array are sized for
-the second milestone, the five-corner figures on the schematic, and each design
-failure met so far with its cause and fix. Figures named "scratch" come from
+the second milestone, the drawn biquad, the five-corner figures on the schematic and
+extracted side by side, and each design failure met so far with its cause and fix. Figures named "scratch" come from
 characterisation decks or from ``signoff sim`` runs on uncommitted candidates of
 the working tree; those decks and candidates are not kept in the project. Every
 other figure names the run and commit that made it.
@@ -160,14 +160,15 @@ A longer tail narrows the spread at a lower r than a stronger one. We kept
 2.5/1.75 over 2/1.5 and scaled it, because 2.5/2 reaches the 0.4 aim of the return
 ratio for little more spread. The first cut (2.5/0.5 over 2/1) had a gm spread of
 3.04 to 1, and the final cell has 2.73 to 1 (unit gm at ff_cold over ss_hot in the
-five-corner table), 3.26 to 1 in gm/C.
+five-corner table), 3.15 to 1 in fc at code 0 on the schematic and 3.18 to 1
+extracted.
 
 Biquad
 ------
 
 The ratio G1:G2:G3:G4 is 6:6:6:5 units. The centre gain is about G1/(G4 + losses)
 and Q about sqrt(G2 G3)/(G4 + losses), and with gm/gout near 45 the losses come to
-about 0.5 unit. Q is 1.15 to 1.32 and the gain +0.43 to +1.17 dB a biquad (five-corner table).
+about 0.5 unit. Q is 1.16 to 1.33 and the gain +0.45 to +1.18 dB a biquad (five-corner table).
 
 The 10 to 20 MHz noise is set by biquad 3 at the band edges, where biquads 1 and 2
 fall off with their Q. A low Q keeps their gain at the edges close to the centre
@@ -223,10 +224,8 @@ Capacitor array
 ---------------
 
 Each side of an array is C0 of four units plus 1, 2, 4 and 8 switched units of
-15.3 um square cap_mim_m3_1 (0.48 pF at tt). With about 0.7 pF of cell and wire
-parasitics the bottom step is 18% and codes 0 to 15 span 3.6 to 1. The top plate is
-the signal node. The array is a grid of 19 equal units a side, so C0 needs no plate
-of its own size.
+14.05 um square cap_mim_m3_1 (0.41 pF at tt). The top plate is the signal node. The
+array is a grid of 19 equal units a side, so C0 needs no plate of its own size.
 
 .. list-table::
    :header-rows: 1
@@ -235,8 +234,8 @@ of its own size.
      - Size
      - Note
    * - unit Cu
-     - 15.3 x 15.3 um cap_mim_m3_1
-     - 0.48 pF at tt
+     - 14.05 x 14.05 um cap_mim_m3_1
+     - 0.41 pF at tt
    * - C0
      - 4 units
      - bottom plate on VSS
@@ -245,21 +244,50 @@ of its own size.
      - bottom plate switched to VSS
    * - switches
      - nfet_01v8, L = 0.15, 3 um a unit (3/1, 6/2, 12/4, 24/8 as W/nf)
-     - about 38 ohm for 8Cu at ss_cold (scratch op deck), w Ron C 0.015 at 15 MHz with the MIM high
-   * - bottom-plate parasitic
-     - 5.56 fF a switched unit, one capacitor a bit node
-     - left out of the LVS netlist
+     - about 38 ohm for 8Cu at ss_cold (scratch op deck on 15.3 um units), w Ron C
+       under 0.015 at 15 MHz with the MIM high
 
-The bottom plate of a switched unit is its met3 plate, 0.14 um larger than the MIM
-on each side (15.58 um square). Magic's sky130A extraction rules give 12.37 aF/um2
-and 40.99 aF/um for met3 to substrate, so one plate carries
-15.58^2 x 12.37 + 4 x 15.58 x 40.99 aF = 5.56 fF. While its switch is off it adds
-that capacitance, in series with the unit, to the node.
+The unit was first sized on the schematic (15.3 um, with 5.56 fF of met3 plate to
+substrate on each switched unit) and then set on the extracted biquad, which reads
+13 to 15% lower in fc than that schematic did (failure 14). The schematic now
+carries the drawn parasitics as estimates, read from the extraction of the drawn
+biquad (``signoff extract signoff/ashen_biquad.toml ashen_biquad`` on commit
+0cd912d), and left out of the LVS netlist:
 
-We placed the slow corners first, because their steps are the coarsest. ss_hot
-sits at code 0 (15.14 MHz) and ss_cold at code 1 (14.79 MHz), and ff_cold lands at
-code 14 (14.64 MHz) with code 15 at 13.95 MHz to spare. Every corner's best code is
-within 4.4% of 15 MHz on the schematic (tt is the farthest, at 15.66 MHz).
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate
+     - Value a side
+     - What it stands for
+   * - CT0 to CT3
+     - 19.3 fF a unit, top to bottom plate
+     - met4 top-plate straps over each unit's met3 plate, in parallel with the MIM
+   * - CF
+     - 77 fF, top plate to VSS
+     - the same on the four C0 units
+   * - CB0 to CB3
+     - 23, 42, 100 and 138 fF
+     - each bit's bottom-plate node (plate, met2 tracks, met3 bus) to VSS and
+       its neighbours
+   * - cw1p, cw1n, cw1
+     - 115 fF to VSS, 45 fF across the pair
+     - V1 buses over the row, risers and array straps (biquad level)
+   * - cw2p, cw2n, cw2
+     - 85 fF to VSS, 30 fF across the pair
+     - the same for V2
+
+With these the schematic and the extracted filter agree within 1.1% in fc at
+every corner (five-corner table). The top-to-bottom term is Magic's met4 over met3
+inside the MIM's footprint, which the MIM's own top plate may shield in silicon. We
+have not checked it against another extractor, and we keep it because the
+extraction is what is signed off.
+
+The slow corners were placed first, because their steps are the coarsest. On the
+extracted biquad ss_hot sits at code 0 (14.55 MHz) and ss_cold at code 1
+(14.64 MHz), and ff_cold needs code 15 (15.41 MHz). Every corner's best code is
+within 3.0% of 15 MHz, and the spread between ss_hot at code 0 and ff_cold at
+code 15 leaves 1% of range at each end.
 
 Replica bias
 ------------
@@ -284,17 +312,129 @@ would need a break inside the cell, which the product does not have. On a scratc
 copy of the cell with a real break (scratch run at one corner, 83.40 against 83.38
 degrees), the method agreed with a full double injection to 0.02 degrees.
 
+Layout of the biquad
+--------------------
+
+One biquad is drawn by the Magic Tcl scripts under layout/ with the kit's device
+generators (``make layout`` writes build/layout/ashen_biquad.gds). The transistor
+row sits above two capacitor arrays, with the row centred on the gap between them.
+
+* Unit transconductor, drawn once as a row tile (8.4 x 15.675 um). The P half is on
+  the left and the N half mirrored about the vertical axis, with the header and
+  footer on the axis. VSS and VDD are met1 rails at the bottom and top edges, and
+  the seven signal ports are met2 stripes on a 1.2 um pitch (INP OUTN PDBI PDI VP
+  OUTP INN) that span the tile.
+* Hold cell, the same tile height, with stripes V1P V1N V2P V2N VPARK PDI.
+* Row order G2 x3, G3 x3, G4 x3, G1 x6, G4 x2, G3 x3, G2 x3, then the hold cell. G1
+  is central and every other group is split in two halves about it, so each
+  group's centroid is near the row's centre. Ten met3
+  buses run over the row (VPARK PDBI V2P V2N PDI V1P V1N VP INP INN, bottom to top),
+  with a static line between the signal pairs, and each stripe takes one via2
+  onto the bus of its net. G3 and G4 are crossed at their outputs by that choice
+  of bus.
+* Each array is a 10 x 7 grid of units with a ring of dummies tied to VSS. The
+  signal columns run P N N P P N N P, and the units of each bit are placed in
+  point-symmetric pairs from the centre, so bits 1 to 3 are common-centroid on
+  each side. Each unit has its own 3 um switch finger under its column. Array 1 is
+  mirrored so that both arrays turn their ports to the gap.
+* Top plates reach their buses through met4 risers and via3. D0 to D3 and VSS are
+  bridged on met1 across the gap, and a met1 strap joins the array VSS to the row.
+
+The drawn biquad is clean in the kit's KLayout deck and in Magic's full rules and
+matches its LVS netlist (build/lvs/ashen_biquad.spice, the SPICE level and the
+leaves with their estimates left out). signoff/ashen_biquad.toml checks it at tt,
+ss_hot and ff_cold and holds one biquad with its replica bias to its own centre
+frequency row. Its extraction (capacitance only) is what signoff/ashen.toml places
+three times in the filter. The layout picture doc/ashen_biquad_layout.png is made
+by ``make plots``.
+
+Crossings
+---------
+
+``make crossings`` was run once on commit 0cd912d (extracted biquad, schematic
+replica bias), outside CI. Every block's shortest bench held its rows at the six
+crossing corners of benches/crossings.toml, so no case was added as a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - fc (MHz)
+     - Phase margin (deg)
+     - Return ratio
+     - Start-up (us)
+     - Power-down (uA)
+   * - ss, 1.98 V, -40 C
+     - 8
+     - 15.41
+     - 70.5
+     - 0.167
+     - 0.59
+     - 0.202
+   * - ff, 1.62 V, 85 C
+     - 3
+     - 14.59
+     - 70.2
+     - 0.150
+     - 0.77
+     - 0.197
+   * - tt, 1.62 V
+     - 2
+     - 14.72
+     - 73.4
+     - 0.087
+     - 0.79
+     - 0.177
+   * - tt, 1.98 V
+     - 8
+     - 14.59
+     - 66.8
+     - 0.250
+     - 0.64
+     - 0.217
+   * - ss, low passives, 1.62 V, -40 C
+     - 2
+     - 15.21
+     - 76.3
+     - 0.022
+     - 0.67
+     - 0.221
+   * - ff, high passives, 1.98 V, 85 C
+     - 5
+     - 15.08
+     - 65.5
+     - 0.309
+     - 0.79
+     - 0.181
+
+The same target also ran:
+
+* fc against supply at tt, at the code trimmed at 1.8 V (code 5): 11.06 MHz at
+  1.62 V, 14.85 MHz at 1.8 V and 18.29 MHz at 1.98 V. A trim holds only at the
+  supply where it was made. The best codes at 1.62 and 1.98 V are 2 and 8.
+* The three stages' w0 over the 20 fixed-seed mismatch samples at tt, at code 5,
+  on a 2,000-point-a-decade AC grid: the spread between the highest and lowest
+  stage is 0.92% on average and 1.39% at worst, and the sigma of a stage about the
+  mean of its three is 0.43%. fc untrimmed at code 5 ranges from 14.49 to
+  15.54 MHz over the samples. The worst spread is above the 1% that the plan kept
+  for stage mismatch, so the trim, which is made on the whole filter, carries it.
+* A 1 ms supply ramp at tt: Vp and the output common mode are settled when the
+  ramp ends (0 us).
+
 Five-corner table
 -----------------
 
-Every figure is from ``signoff sim signoff/ashen.toml BENCH --corner C --samples 0``
-on commit 22891df (schematic netlists), with the bench named in each column.
-output_cm was run with its 20 fixed-seed samples. Unit gm, branch current and Vp are
-those of the replica input device and the Vp line. Q and gain are each biquad's
-stage-to-stage transfer at the trimmed code, peak on a 200-point-a-decade grid,
+The schematic rows are from ``signoff run benches/ashen_schematic.toml --only spec``
+(every block from its schematic, with the drawn parasitics as wire-load estimates)
+and the extracted rows from ``signoff run signoff/ashen.toml`` (the extracted biquad
+placed three times, the replica bias from its schematic), both on commit c9151b5.
+Unit gm, branch current and Vp are those of the replica input device and the Vp
+line, which is a schematic in both runs. Q and biquad gain are each biquad's
+stage-to-stage transfer at the trimmed code, peak on a 2,000-point-a-decade grid,
 given as the range over the three biquads.
 
-Trim and stages (response bench):
+Trim and stages (response bench; compression from the distortion bench):
 
 .. list-table::
    :header-rows: 1
@@ -310,61 +450,127 @@ Trim and stages (response bench):
      - Biquad Q
      - Biquad gain (dB)
      - Filter gain (dB)
-   * - tt
-     - 4
-     - 15.66
-     - 26.70
-     - 7.36
+     - Compression (dB)
+   * - tt, schematic
+     - 5
+     - 14.90
+     - 25.50
+     - 8.11
      - 75.2
      - 9.78
      - 0.809
      - 1.21 to 1.22
-     - 0.76 to 0.87
-     - 2.42
-   * - ss_cold
+     - 0.77 to 0.88
+     - 2.43
+     - -0.02
+   * - tt, extracted
+     - 5
+     - 14.85
+     - 25.35
+     - 8.15
+     - 75.2
+     - 9.78
+     - 0.809
+     - 1.22 to 1.23
+     - 0.78 to 0.86
+     - 2.44
+     - -0.02
+   * - ss_cold, schematic
      - 1
-     - 14.79
-     - 17.48
-     - 4.71
+     - 14.74
+     - 16.95
+     - 5.22
      - 53.8
      - 3.98
      - 0.668
-     - 1.28 to 1.30
-     - 1.08 to 1.17
+     - 1.30 to 1.31
+     - 1.09 to 1.18
+     - 3.35
+     - 0.00
+   * - ss_cold, extracted
+     - 1
+     - 14.64
+     - 16.84
+     - 5.24
+     - 53.8
+     - 3.98
+     - 0.668
+     - 1.30 to 1.32
+     - 1.09 to 1.17
      - 3.33
-   * - ss_hot
+     - 0.04
+   * - ss_hot, schematic
      - 0
-     - 15.14
-     - 15.14
-     - 4.07
+     - 14.68
+     - 14.68
+     - 4.52
      - 46.5
      - 5.08
      - 0.772
-     - 1.30 to 1.32
-     - 1.02 to 1.13
-     - 3.2
-   * - ff_cold
-     - 14
-     - 14.64
-     - 49.27
-     - 13.95
+     - 1.31 to 1.32
+     - 1.01 to 1.12
+     - 3.16
+     - 0.01
+   * - ss_hot, extracted
+     - 0
+     - 14.55
+     - 14.55
+     - 4.53
+     - 46.5
+     - 5.08
+     - 0.772
+     - 1.31 to 1.33
+     - 1.00 to 1.10
+     - 3.11
+     - 0.02
+   * - ff_cold, schematic
+     - 15
+     - 15.24
+     - 46.27
+     - 15.24
      - 126.8
      - 18.71
      - 0.832
-     - 1.15 to 1.15
-     - 0.67 to 0.76
-     - 2.11
-   * - ff_hot
-     - 7
-     - 14.94
-     - 32.69
-     - 9.24
+     - 1.16 to 1.16
+     - 0.68 to 0.77
+     - 2.15
+     - -0.03
+   * - ff_cold, extracted
+     - 15
+     - 15.41
+     - 46.25
+     - 15.41
+     - 126.8
+     - 18.71
+     - 0.832
+     - 1.16 to 1.17
+     - 0.70 to 0.76
+     - 2.17
+     - -0.03
+   * - ff_hot, schematic
+     - 8
+     - 14.63
+     - 30.70
+     - 10.10
      - 83.4
      - 15.37
      - 0.973
-     - 1.15 to 1.16
-     - 0.43 to 0.54
-     - 1.45
+     - 1.16 to 1.17
+     - 0.45 to 0.55
+     - 1.48
+     - 0.00
+   * - ff_hot, extracted
+     - 8
+     - 14.63
+     - 30.49
+     - 10.15
+     - 83.4
+     - 15.37
+     - 0.973
+     - 1.17 to 1.17
+     - 0.46 to 0.53
+     - 1.47
+     - 0.00
 
 Rows (the bench is named in each heading):
 
@@ -372,59 +578,111 @@ Rows (the bench is named in each heading):
    :header-rows: 1
 
    * - Corner
-     - compression_db (distortion)
      - HD3, dBc (distortion)
      - Noise, uV rms (noise)
      - Power-down, uA (powerdown)
      - Return ratio (cm_loop)
      - Selectivity, dB (tones)
      - Start-up, us (startup)
-   * - tt
-     - -0.06
-     - -64.34
-     - 165.3
+     - Phase margin, deg (bias_loop)
+     - Unity gain, MHz (bias_loop)
+   * - tt, schematic
+     - -68.08
+     - 159.4
      - 0.197
-     - 0.170
-     - 74.52
-     - 0
-   * - ss_cold
-     - -0.02
-     - -53.4
-     - 151.3
+     - 0.171
+     - 73.52
+     - 0.65
+     - 67.9
+     - 0.89
+   * - tt, extracted
+     - -68.21
+     - 159.4
+     - 0.197
+     - 0.171
+     - 73.55
+     - 0.69
+     - 69.7
+     - 0.81
+   * - ss_cold, schematic
+     - -53.50
+     - 151.6
      - 0.166
-     - 0.022
-     - 76.20
-     - 0
-   * - ss_hot
-     - -0.05
-     - -59.36
-     - 221.7
+     - 0.023
+     - 76.28
+     - 0.77
+     - 76.5
+     - 0.62
+   * - ss_cold, extracted
+     - -53.93
+     - 151.5
+     - 0.166
+     - 0.023
+     - 76.01
+     - 0.82
+     - 77.6
+     - 0.57
+   * - ss_hot, schematic
+     - -62.12
+     - 218.5
      - 0.156
-     - 0.129
-     - 76.46
-     - 0
-   * - ff_cold
-     - -0.01
-     - -75.52
-     - 112.3
+     - 0.130
+     - 75.50
+     - 0.96
+     - 70.3
+     - 0.67
+   * - ss_hot, extracted
+     - -62.75
+     - 218.6
+     - 0.156
+     - 0.131
+     - 75.25
+     - 1.01
+     - 71.8
+     - 0.62
+   * - ff_cold, schematic
+     - -70.49
+     - 114.9
      - 0.253
      - 0.181
-     - 71.74
-     - 0
-   * - ff_hot
-     - -0.01
-     - -77.83
-     - 183.2
+     - 72.86
+     - 0.51
+     - 66.0
+     - 1.17
+   * - ff_cold, extracted
+     - -69.64
+     - 116.0
+     - 0.253
+     - 0.182
+     - 73.17
+     - 0.54
+     - 68.0
+     - 1.06
+   * - ff_hot, schematic
+     - -80.47
+     - 181.4
      - 0.240
      - 0.309
-     - 71.20
-     - 0
+     - 70.83
+     - 0.61
+     - 61.9
+     - 1.08
+   * - ff_hot, extracted
+     - -80.12
+     - 182.1
+     - 0.240
+     - 0.308
+     - 70.91
+     - 0.66
+     - 64.1
+     - 0.98
 
-Power at tt (power bench): 2.47 mW. Output common mode at tt (output_cm bench,
-20 samples, 3 sigma): -25.3 (samples from -25.3 to +12.1) mV.
+Power at tt (power bench): 2.47 mW on the schematic and 2.51 mW extracted. Output
+common mode at tt (output_cm bench, 20 samples, 3 sigma): -25.3 mV on the schematic
+and -25.0 mV extracted.
 
-Wake-up at 85 C (wakeup bench; it runs at 85 C at each process corner), with Vp
-before power-down and before release:
+Wake-up at 85 C (wakeup bench; it runs at 85 C at each process corner, trimmed at
+85 C), with Vp before power-down and before release:
 
 .. list-table::
    :header-rows: 1
@@ -433,52 +691,35 @@ before power-down and before release:
      - Wake-up (us)
      - Vp before power-down (V)
      - Vp before release (V)
-   * - tt
+   * - tt, schematic
      - 0.167
      - 0.871
      - 0.787
-   * - ss
+   * - tt, extracted
+     - 0.167
+     - 0.871
+     - 0.805
+   * - ss, schematic
      - 0.183
      - 0.772
      - 0.723
-   * - ff
+   * - ss, extracted
+     - 0.183
+     - 0.772
+     - 0.736
+   * - ff, schematic
      - 0.133
      - 0.973
      - 0.864
-
-The bias loop bench of the project still checks the supply current against 78
-replica branches, so at 69 units it reads a ratio near 1.77 and fails its
-operating-point check. Its phase margin was taken with a scratch copy of that
-deck with the count set to 138 (``signoff sim`` of a scratch configuration naming
-only that copy, commit 22891df):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Phase margin (deg)
-     - Unity gain (MHz)
-     - Vp (V)
-   * - tt
-     - 67.9
-     - 0.89
-     - 0.809
-   * - ss_cold
-     - 76.5
-     - 0.62
-     - 0.668
-   * - ss_hot
-     - 70.3
-     - 0.67
-     - 0.772
-   * - ff_cold
-     - 66.0
-     - 1.17
-     - 0.832
-   * - ff_hot
-     - 61.9
-     - 1.08
+   * - ff, extracted
+     - 0.183
      - 0.973
+     - 0.871
+
+The drawn biquad alone (``signoff run signoff/ashen_biquad.toml`` on commit c9151b5,
+one extracted biquad with its replica bias and a 0.5 pF load) reads 14.91 MHz at tt,
+14.70 MHz at ss_hot and 15.42 MHz at ff_cold at its own best code. It is 490.2 um
+wide and 163.4 um high, 0.080 mm2 (ashen_biquad.area_um2 = 80096 in the same run).
 
 Design failures
 ---------------
@@ -517,7 +758,8 @@ Design failures
    forced on through power-down left the wake-up figure at 0.233 us at tt, 85 C
    (``signoff sim`` on a scratch copy of the first cut), because the leg pulls
    only the amplifier output, which the open hold switch isolates from Vp. The
-   planted fault for this review finding needs another target.
+   planted circuit fault is instead the error amplifier with its inputs swapped,
+   which latches the replica loop and fails the response bench at every corner.
 8. **Gain compression at ss_cold.** In the first cut, at 100 mVpp the 15 MHz
    fundamental at ss_cold was 1.81 dB below the small-signal gain (sign-off run on
    commit 5d7adf4), with +7.8 dB of filter gain and 6.3 uA branches. Fix: the
@@ -536,9 +778,10 @@ Design failures
     and the final unit is 15.3 um.
 11. **Bench counts of the replica branches.** At 45 units the shared
     operating-point check read 1.17 to 1.19 with the old count of 78 (scratch noise
-    runs), and at 69 units it would read 1.77 and void every bench. Fixed in the
-    shared check (138 branches). The bias loop bench keeps its
-    own count of 78 and fails its operating-point check until it is updated.
+    runs), and at 69 units it would read 1.77 and void every bench. Fix: the shared
+    check counts 138 branches unless a deck that holds less of the filter sets its
+    own count (the biquad bench sets the 46 branches of one biquad), and the bias loop bench,
+    which keeps a check of its own, counts 138 too.
 12. **Long load.** A 1.45/2 load brought the load gm under half the input's and
     the ss_hot noise from 215.9 to 209.6 uV (scratch noise run), but Vp at ss_cold
     fell to 0.54 V and fc at code 0 at ss_hot to 14.60 MHz. We kept L = 1.
@@ -546,6 +789,34 @@ Design failures
     two grid points (2.3%) above stages 1 and 2 at ss_hot (response run on commit
     214c572), because six long-channel G1 gates load each output with about
     0.14 pF against 30 fF in the first cut. Fix: 0.36 pF dummies.
+
+14. **Extracted filter 13 to 15% low.** With the 15.3 um array, the first
+    extraction of the resized biquad gave 12.84 MHz at code 0 at ss_hot against
+    15.14 MHz on the schematic (scratch response runs on the layout drawn at those
+    sizes). Cause: Magic extracts 22.5 fF of met4 top-plate strap over each unit's
+    met3 plate in parallel with the MIM, the bottom-plate nodes carry their met2
+    tracks and met3 buses (three times the plate alone), and the buses over the row
+    add about 90 fF to V1 against the 30 fF estimate. Fix: 14.05 um units set on the
+    extracted biquad, and the drawn parasitics carried as schematic estimates
+    (Capacitor array).
+15. **Layout slips caught by LVS and DRC while drawing.** Devices with gate
+    contacts on one side only are offset from the generator's origin, so the header
+    fingers were left unconnected; fix: both rows of gate contacts, as li only.
+    The load and header gate pads overlapped in poly and shorted VP to PDI; fix: a
+    1.3 um channel. The footer's source regions were joined only through M5 and M6,
+    which split the foot net; fix: a met1 bar. The array's per-column switches left
+    each bit's bottom node split into one node a column; fix: met3 buses joining
+    the columns of each bit. Each was seen in ``signoff extract`` or
+    ``signoff run --only drc,lvs`` on a scratch configuration of the cell.
+16. **Bus coupling in the first bus order.** V1P to INN coupled 11.1 fF and V1N to
+    V2P 14.1 fF in the first extraction of the row. Fix: a static line between the
+    signal pairs, which leaves 4.3 and 7.5 fF.
+17. **A bench copy of the biquad wiring.** The common-mode loop was measured on a
+    hand-kept copy of the biquad, so a change of unit counts left its figure
+    unchanged. Fix: the bench injects common-mode current into V1 and V2 of the
+    filter's own biquads. At ff_hot on the first cut the new method read 0.12446,
+    the copy's figure to five digits (``signoff sim``, both on commit a0e57e0 with
+    the new deck in the working tree).
 
 Three attempts at 0 to +1 dB a biquad
 -------------------------------------

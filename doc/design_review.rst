@@ -98,3 +98,76 @@ at the five corners of the sign-off configuration.
      - minor
      - Added to the area budget.
      - none needed
+
+Review of the first cut
+-----------------------
+
+A second round was held on the landed first cut, by a reviewer who read its
+netlists, benches and notes and ran single benches at single corners. The findings
+below were each shown with a failing case. No limit was eased. Unless a row says
+otherwise, the covering bench runs in CI at the five corners on the extracted
+biquad.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ss_hot sat at code 0 with 13.78 MHz, and the array's drawn bottom plates
+       would take it under 13.5 MHz. The low codes were 14 to 17% apart.
+     - serious
+     - Longer input and tail channels narrow the gm spread from 3.04 to 2.73
+       to 1. The array was re-centred on the extracted biquad (14.05 um units),
+       and the schematic carries the drawn array and wire parasitics as
+       estimates.
+     - response bench, fc printed at every code; ss_hot reads 14.55 MHz at
+       code 0 and ff_cold 15.41 MHz at code 15 extracted
+   * - R2
+     - At ss_cold the 100 mVpp fundamental fell 1.81 dB under the AC gain, with
+       +7.8 dB of filter gain and 6.3 uA branches.
+     - serious
+     - Filter gain of +1.5 to +3.3 dB (6:6:6:5 at a Q near 1.2) and a wider
+       input overdrive. The distortion bench prints compression_db, and its
+       guard on the fundamental is 1 dB.
+     - distortion bench (compression_db); stand-in cases of the compression
+       figure and of the 1 dB guard in tests/cases
+   * - R3
+     - The cm_loop bench simulated a hand-kept copy of the biquad wiring, so a
+       change of unit counts left its figure unchanged.
+     - serious
+     - The bench now measures the filter's own three biquads. A common-mode
+       current into V1 gives G2's transfer and one into V2 gives G3's with G4's
+       local loop, and their product is the return ratio. At ff_hot on the first
+       cut this read 0.12446, the copy's figure to five digits.
+     - cm_loop bench on the extracted biquad; stand-in cases with the largest
+       return ratio in each of the three biquads
+   * - R4
+     - In power-down i(vdd) rang by 57 uA a step under trapezoidal integration,
+       and three L = 0.15 PMOS leaked 0.33 uA.
+     - minor
+     - Gear integration in the powerdown deck, L = 0.5 on the VCM divider switch
+       and the PD buffer's PMOS.
+     - powerdown bench, at most 0.253 uA (ff_cold)
+   * - R5
+     - The start-up figure was 0 us at every corner, since the loop settled
+       inside the 10 us ramp.
+     - minor
+     - 100 ns supply ramp in the bench; a 1 ms ramp runs outside CI.
+     - startup bench (0.54 to 1.01 us); ``make crossings`` for the 1 ms ramp
+   * - R6
+     - Vp steps down 40 to 107 mV at PD entry and wake-up was 0.2 to 0.65 us.
+     - note
+     - None needed.
+     - wakeup bench, which prints Vp before power-down and before release
+   * - R7
+     - fc at a fixed code follows the supply, so a trim holds only at the
+       supply where it was made.
+     - note
+     - Recorded in the design notes from ``make crossings``; the datasheet is
+       to state it.
+     - ``make crossings`` (outside CI)

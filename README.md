@@ -8,7 +8,9 @@ voltage Vp so that an input at VDD/2 gives an output at VDD/2. The cell's gm fol
 size, supply and process, so the centre frequency is trimmed by a 4-bit binary MIM
 array at each integrator node. In power-down the cells are cut off by headers and
 footers while Vp and every integrator node are held near their operating points, so
-the filter is back within about 0.7 us of release.
+the filter is back within about 0.2 us of release. One biquad with its two arrays
+and hold switches is drawn in Magic, and the filter is signed off with that
+biquad extracted and placed three times.
 
 The technique is that of "A CMOS 15 MHz, 2.6 mW, sixth-order bandpass Gm-C filter"
 (Yoo, Jung and Kim, Journal of the Korean Institute of Electronics Engineers, 1997,
@@ -43,29 +45,38 @@ The subcircuit is `ashen VDD VSS INP INN OUTP OUTN IREF PD D0 D1 D2 D3`.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ashen.toml` on commit 5d7adf4,
-simulated on the schematic netlists (no block is drawn yet). The worst corner is
-named. The benches drive the filter through 1 kOhm a side and load each output with
-0.5 pF.
+The extracted figures come from `signoff run signoff/ashen.toml` on commit c9151b5,
+with the drawn biquad extracted (capacitance only) and placed three times and the
+replica bias simulated from its schematic. The schematic figures come from
+`signoff run benches/ashen_schematic.toml --only spec` on the same commit, with
+every block from its schematic and the drawn parasitics as wire-load estimates.
+The worst corner is named. The benches drive the filter through 1 kOhm a side and
+load each output with 0.5 pF.
 
-| Row | Limit | Worst | Corner |
-|---|---|---|---|
-| Centre frequency at the best code | 13.5 to 16.5 MHz | 13.78 MHz (code 0) | ss_hot |
-| Attenuation of 1 MHz | at least 40 dB | 80.97 dB | ff_hot |
-| Input-referred noise, 10 to 20 MHz | at most 300 uV rms (stretch 200) | 180.7 uV rms | ss_hot |
-| HD3, 100 mVpp at 15 MHz | at most -40 dBc | -45.44 dBc | ss_cold |
-| Supply power, enabled | at most 3 mW | 2.44 mW | tt |
-| Power-down current | at most 2 uA (stretch 0.5) | 0.469 uA | ff_hot |
-| Wake-up after 1 ms of power-down at 85 C | at most 2 us | 0.65 us | ss_hot |
-| Selectivity of a 1 MHz plus 15 MHz two-tone transient | at least 40 dB | 73.45 dB | ss_cold |
-| Replica loop phase margin | at least 45 deg | 73.1 deg | ff_hot |
-| Common-mode return ratio of the biquad loop | at most 0.5 | 0.124 | ff_hot |
-| Start-up after a 10 us supply ramp | at most 10 us | 0 us (settled when the ramp ends) | every corner |
-| Output common mode minus VDD/2, 20 mismatch samples, 3 sigma | reported | -16.9 mV | tt |
+| Row | Limit | Extracted, worst | Schematic, worst | Corner |
+|---|---|---|---|---|
+| Centre frequency at the best code | 13.5 to 16.5 MHz | 14.55 to 15.41 MHz | 14.63 to 15.24 MHz | ss_hot, ff_cold |
+| Attenuation of 1 MHz | at least 40 dB | 71.21 dB | 71.14 dB | ff_hot |
+| Input-referred noise, 10 to 20 MHz | at most 300 uV rms (stretch 200) | 218.6 uV rms | 218.5 uV rms | ss_hot |
+| HD3, 100 mVpp at 15 MHz | at most -40 dBc | -53.93 dBc | -53.5 dBc | ss_cold |
+| Supply power, enabled | at most 3 mW | 2.51 mW | 2.47 mW | tt |
+| Power-down current | at most 2 uA (stretch 0.5) | 0.253 uA | 0.253 uA | ff_cold |
+| Wake-up after 1 ms of power-down at 85 C | at most 2 us | 0.183 us | 0.183 us | ss_hot |
+| Selectivity of a 1 MHz plus 15 MHz two-tone transient | at least 40 dB | 70.91 dB | 70.83 dB | ff_hot |
+| Replica loop phase margin | at least 45 deg | 64.1 deg | 61.9 deg | ff_hot |
+| Common-mode return ratio of the biquad loop | at most 0.5 | 0.308 | 0.309 | ff_hot |
+| Start-up after a 100 ns supply ramp | at most 10 us | 1.01 us | 0.96 us | ss_hot |
+| Output common mode minus VDD/2, 20 mismatch samples, 3 sigma | reported | -25.0 mV | -25.3 mV | tt |
+| Whole filter at tt, two-tone selectivity | at least 40 dB | 73.55 dB | 73.52 dB | tt |
+| Biquad centre frequency at its own best code (signoff/ashen_biquad.toml) | 13.5 to 16.5 MHz | 14.70 to 15.42 MHz | not run | ss_hot, ff_cold |
 
-At tt the trim search picks code 4, fc is 15.73 MHz and the centre gain is
-+6.2 dB. The model rows are not measured yet, so sign-off ends in SIGNOFF OPEN (see
-signoff/pending).
+The noise stretch row (200 uV rms) is missed at ss_hot and is printed as a stretch
+row, which gates nothing. At tt the trim search picks code 5, fc is 14.85 MHz
+extracted and the filter gain is +2.44 dB. The model rows are not measured yet, so
+sign-off ends in SIGNOFF OPEN (see signoff/pending). The drawn biquad is clean in
+the DRC of KLayout and Magic and matches LVS in `signoff run
+signoff/ashen_biquad.toml` on commit c9151b5, and it is 490.2 um wide and 163.4 um
+high (0.080 mm2).
 
 ## Use
 
@@ -73,16 +84,31 @@ On a fresh machine, from the checkout:
 
 ```
 make response   # netlists the design, then prints trim_code, fc_mhz, centre_gain_db and atten_1mhz_db at tt
+make layout     # draws one biquad in Magic into build/layout/ashen_biquad.gds
 make check      # the tests of the measurement code, then signoff run on each configuration
 ```
 
 `make check` is what `.ci/run` calls after installing its packages. It needs
-ngspice, xschem, tclsh and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`),
-and it needs `signoff`, the sign-off command installed on the project's machines.
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
-means every failure is on the pending list in `signoff/pending`, which CI prints.
-While designing, one bench runs at one corner with
-`signoff sim signoff/ashen.toml BENCH --corner tt`.
+ngspice, xschem, Magic, netgen, KLayout, tclsh and the sky130A kit under
+`$PDK_ROOT` (default `/opt/pdk`), and it needs `signoff`, the sign-off command
+installed on the project's machines. Only a last line of `SIGNOFF PASS` from
+`signoff run` is signed off. `SIGNOFF OPEN` means every failure is on the pending
+list in `signoff/pending`, which CI prints. While designing, one bench runs at one
+corner with `signoff sim signoff/ashen.toml BENCH --corner tt`.
+
+Two targets run outside CI and their results are recorded in the design notes:
+`make crossings` (each block's shortest bench at six crossing corners, fc against
+supply, stage mismatch and a 1 ms supply ramp) and `make plots` (the layout
+picture in doc/).
+
+## Configurations
+
+| File | What it signs off |
+|---|---|
+| `signoff/ashen.toml` | the filter at five corners with the drawn biquad extracted and placed three times; includes the locked limits through `benches/ashen_schematic.toml` |
+| `signoff/ashen_biquad.toml` | one drawn biquad: DRC in KLayout and Magic, LVS, extraction, and its own centre-frequency row at tt, ss_hot and ff_cold |
+| `benches/ashen_schematic.toml` | the same benches and rows with every block from its schematic and wire-load estimates (the schematic column) |
+| `benches/crossings.toml` | the six crossing corners used by `make crossings` |
 
 ## Layout of the repository
 
@@ -90,11 +116,13 @@ While designing, one bench runs at one corner with
 |---|---|
 | `xschem/` | leaf schematics and symbols: transconductor, capacitor array, hold switches, replica bias |
 | `spice/` | the biquad and the top level, as SPICE above the leaves |
+| `layout/` | Magic Tcl of the drawn biquad (one script a cell and a batch driver), the LVS netlist writer and the KLayout picture script |
 | `benches/` | one ngspice deck a bench; `benches/include/` holds the shared fixture, trim search, operating-point check and measurements |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code (`tests/run.tcl`, inputs in `tests/cases/`) |
-| `doc/` | design notes and the design review table |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | tests of the measurement code (`tests/run.tcl`, inputs in `tests/cases/`) and the planted faults (`tests/faults/`) |
+| `doc/` | design notes, the design review table and the layout picture |
 | `.ci/run` | the CI entry point |
 
-Generated files (netlists, simulation runs, reports) go to `build/`, which is never
-committed.
+Generated files (netlists, layout, simulation runs, reports) go to `build/`, which
+is never committed. The one committed picture, doc/ashen_biquad_layout.png, is made
+by `make plots`.
