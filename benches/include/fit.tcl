@@ -1,0 +1,373 @@
+namespace eval fit {
+    variable pi [expr {acos(-1.0)}]
+
+    # Sane ranges of a fitted biquad, outside which the fit fails
+    variable f0_range {5e6 50e6}
+    variable q_range {0.3 10}
+    variable gain_range {0.1 10}
+    variable residual_bound_db 0.1
+}
+
+# TABLES
+
+# A finite number. Tcl reads nan and inf as doubles, which no table may hold.
+proc fit::is_number {text} {
+    if {![string is double -strict $text]} {
+        return 0
+    }
+    if {[catch {expr {abs($text) < 1e300}} finite]} {
+        return 0
+    }
+    return $finite
+}
+
+# Three numbers a line, frequency first and rising, with blank lines and # comments skipped
+proc fit::read_table {path columns} {
+    if {![file exists $path]} {
+        error "no table $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3} {
+            error "$path line $number: expected $columns, got '$line'"
+        }
+        foreach field $fields {
+            if {![fit::is_number $field]} {
+                error "$path line $number: '$field' is not a number"
+            }
+        }
+        lappend rows $fields
+    }
+    fit::check_grid $path $rows
+    return $rows
+}
+
+# ngspice wrdata of one complex vector
+proc fit::read_complex_table {path} {
+    return [fit::read_table $path "frequency, real and imaginary"]
+}
+
+# model sweep
+proc fit::read_gain_table {path} {
+    return [fit::read_table $path "frequency, gain and phase"]
+}
+
+proc fit::check_grid {path rows} {
+    if {[llength $rows] < 10} {
+        error "$path holds [llength $rows] rows, too few for a response"
+    }
+    set previous 0.0
+    foreach row $rows {
+        set frequency [lindex $row 0]
+        if {$frequency <= $previous} {
+            error "$path: frequency $frequency is not above the one before it ($previous)"
+        }
+        set previous $frequency
+    }
+}
+
+# Complex rows to {frequency gain_db}
+proc fit::gain_db_rows {rows} {
+    set result {}
+    foreach row $rows {
+        lassign $row frequency re im
+        set magnitude [expr {hypot($re, $im)}]
+        if {$magnitude <= 0} {
+            error "zero response at $frequency Hz"
+        }
+        lappend result [list $frequency [expr {20*log10($magnitude)}]]
+    }
+    return $result
+}
+
+# BAND MEASURE
+# The definition of benches/include/trim.spi: peak, the -3 dB crossings nearest the peak on
+# either side, fc = sqrt(flo fhi) and the gain at fc, each interpolated linearly in frequency.
+proc fit::interpolate {x0 y0 x1 y1 x} {
+    return [expr {$y0 + ($y1 - $y0)*($x - $x0)/double($x1 - $x0)}]
+}
+
+proc fit::band {rows} {
+    set count [llength $rows]
+    set peak_index 0
+    set peak [lindex $rows 0 1]
+    for {set i 1} {$i < $count} {incr i} {
+        set value [lindex $rows $i 1]
+        if {$value > $peak} {
+            set peak $value
+            set peak_index $i
+        }
+    }
+    set level [expr {$peak - 3.0}]
+
+    set flo ""
+    for {set i $peak_index} {$i > 0} {incr i -1} {
+        lassign [lindex $rows [expr {$i - 1}]] fa ya
+        lassign [lindex $rows $i] fb yb
+        if {($ya - $level)*($yb - $level) <= 0 && $ya != $yb} {
+            set flo [fit::interpolate $ya $fa $yb $fb $level]
+            break
+        }
+    }
+    set fhi ""
+    for {set i $peak_index} {$i < $count - 1} {incr i} {
+        lassign [lindex $rows $i] fa ya
+        lassign [lindex $rows [expr {$i + 1}]] fb yb
+        if {($ya - $level)*($yb - $level) <= 0 && $ya != $yb} {
+            set fhi [fit::interpolate $ya $fa $yb $fb $level]
+            break
+        }
+    }
+    if {$flo eq "" || $fhi eq ""} {
+        error "no -3 dB crossing on both sides of the peak at [lindex $rows $peak_index 0] Hz"
+    }
+
+    set fc [expr {sqrt($flo*$fhi)}]
+    set centre ""
+    for {set i 0} {$i < $count - 1} {incr i} {
+        lassign [lindex $rows $i] fa ya
+        lassign [lindex $rows [expr {$i + 1}]] fb yb
+        if {$fa <= $fc && $fc <= $fb} {
+            set centre [fit::interpolate $fa $ya $fb $yb $fc]
+            break
+        }
+    }
+    return [dict create fpeak [lindex $rows $peak_index 0] peak_db $peak \
+        flo $flo fhi $fhi fc $fc centre_db $centre]
+}
+
+# LINEAR ALGEBRA
+# Solves the square system m x = v by Gaussian elimination with partial pivoting
+proc fit::solve {m v} {
+    set n [llength $v]
+    for {set i 0} {$i < $n} {incr i} {
+        lset m $i [concat [lindex $m $i] [lindex $v $i]]
+    }
+    for {set column 0} {$column < $n} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
+            if {abs([lindex $m $row $column]) > abs([lindex $m $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {[lindex $m $pivot $column] == 0} {
+            error "singular normal equations"
+        }
+        set swap [lindex $m $column]
+        lset m $column [lindex $m $pivot]
+        lset m $pivot $swap
+        set head [lindex $m $column]
+        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
+            set factor [expr {[lindex $m $row $column]/double([lindex $head $column])}]
+            set line {}
+            foreach a [lindex $m $row] b $head {
+                lappend line [expr {$a - $factor*$b}]
+            }
+            lset m $row $line
+        }
+    }
+    set x [lrepeat $n 0.0]
+    for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $m $row $n]
+        for {set k [expr {$row + 1}]} {$k < $n} {incr k} {
+            set sum [expr {$sum - [lindex $m $row $k]*[lindex $x $k]}]
+        }
+        lset x $row [expr {$sum/double([lindex $m $row $row])}]
+    }
+    return $x
+}
+
+# BIQUAD
+# H(s) = A (s + wz)/(s^2 + (w0/Q) s + w0^2) with A = gain w0^2/(Q sqrt(w0^2 + wz^2)), so
+# |H(j w0)| = |gain| and the sign of gain is that of the transfer at the centre
+proc fit::response {parameters frequency} {
+    variable pi
+    dict with parameters {}
+    set w [expr {2*$pi*$frequency}]
+    set w0 [expr {2*$pi*$f0_hz}]
+    set wz [expr {2*$pi*$fz_hz}]
+    set a [expr {$gain*$w0*$w0/($q*sqrt($w0*$w0 + $wz*$wz))}]
+    # numerator A (jw + wz), denominator w0^2 - w^2 + j w w0/Q
+    set nr [expr {$a*$wz}]
+    set ni [expr {$a*$w}]
+    set dr [expr {$w0*$w0 - $w*$w}]
+    set di [expr {$w*$w0/$q}]
+    set scale [expr {$dr*$dr + $di*$di}]
+    return [list [expr {($nr*$dr + $ni*$di)/$scale}] [expr {($ni*$dr - $nr*$di)/$scale}]]
+}
+
+# Fits the biquad to complex rows over its own -3 dB band, the contiguous run of points
+# around the peak within 3 dB of it, which holds the cascade's passband. Levy's linearised
+# least squares gives the start, and Sanathanan-Koerner reweighting by the last denominator
+# removes its bias towards high frequencies.
+proc fit::biquad {rows {iterations 4}} {
+    variable pi
+    variable f0_range
+    variable q_range
+    variable gain_range
+    variable residual_bound_db
+
+    set magnitudes {}
+    foreach row $rows {
+        lassign $row frequency re im
+        lappend magnitudes [expr {hypot($re, $im)}]
+    }
+    set peak_index 0
+    for {set i 1} {$i < [llength $magnitudes]} {incr i} {
+        if {[lindex $magnitudes $i] > [lindex $magnitudes $peak_index]} {
+            set peak_index $i
+        }
+    }
+    set peak_frequency [lindex $rows $peak_index 0]
+    set floor [expr {[lindex $magnitudes $peak_index]/sqrt(2.0)}]
+    set first $peak_index
+    while {$first > 0 && [lindex $magnitudes [expr {$first - 1}]] >= $floor} {
+        incr first -1
+    }
+    set last $peak_index
+    while {$last < [llength $rows] - 1 && [lindex $magnitudes [expr {$last + 1}]] >= $floor} {
+        incr last
+    }
+    if {$first == 0 || $last == [llength $rows] - 1} {
+        error "the -3 dB band around the peak at $peak_frequency Hz runs off the table"
+    }
+    set band [lrange $rows $first $last]
+    if {[llength $band] < 8} {
+        error "only [llength $band] points within 3 dB of the peak at $peak_frequency Hz"
+    }
+
+    # Frequencies are normalised to the peak to keep the normal equations well conditioned.
+    set reference [expr {2*$pi*$peak_frequency}]
+    set weights [lrepeat [llength $band] 1.0]
+    for {set pass 0} {$pass <= $iterations} {incr pass} {
+        set normal [lrepeat 4 [lrepeat 4 0.0]]
+        set right [lrepeat 4 0.0]
+        foreach row $band weight $weights {
+            lassign $row frequency hr hi
+            set x [expr {2*$pi*$frequency/$reference}]
+            # real and imaginary parts of H (s^2 + a1 s + a0) = b1 s + b0 in a1 a0 b1 b0
+            set equations [list \
+                [list [list [expr {-$hi*$x}] $hr 0.0 -1.0] [expr {$x*$x*$hr}]] \
+                [list [list [expr {$hr*$x}] $hi [expr {-$x}] 0.0] [expr {$x*$x*$hi}]]]
+            foreach equation $equations {
+                lassign $equation coefficients target
+                set w2 [expr {$weight*$weight}]
+                for {set i 0} {$i < 4} {incr i} {
+                    set ci [lindex $coefficients $i]
+                    lset right $i [expr {[lindex $right $i] + $w2*$ci*$target}]
+                    for {set k 0} {$k < 4} {incr k} {
+                        lset normal $i $k [expr {[lindex $normal $i $k] + $w2*$ci*[lindex $coefficients $k]}]
+                    }
+                }
+            }
+        }
+        lassign [fit::solve $normal $right] a1 a0 b1 b0
+
+        set weights {}
+        foreach row $band {
+            set x [expr {2*$pi*[lindex $row 0]/$reference}]
+            set dr [expr {$a0 - $x*$x}]
+            set di [expr {$a1*$x}]
+            set magnitude [expr {hypot($dr, $di)}]
+            if {$magnitude <= 0} {
+                error "fitted denominator vanishes at [lindex $row 0] Hz"
+            }
+            lappend weights [expr {1.0/$magnitude}]
+        }
+    }
+
+    if {$a0 <= 0 || $a1 <= 0} {
+        error "fitted denominator is unstable (a1 = $a1, a0 = $a0)"
+    }
+    if {$b1 == 0} {
+        error "fitted numerator has no s term"
+    }
+    set w0 [expr {$reference*sqrt($a0)}]
+    set q [expr {sqrt($a0)/$a1}]
+    set wz [expr {$reference*$b0/$b1}]
+    set a [expr {$reference*$b1}]
+    set gain [expr {$a*$q*sqrt($w0*$w0 + $wz*$wz)/($w0*$w0)}]
+    set result [dict create f0_hz [expr {$w0/(2*$pi)}] q $q gain $gain fz_hz [expr {$wz/(2*$pi)}]]
+
+    # RESIDUAL
+    set residual 0.0
+    foreach row $band {
+        lassign $row frequency hr hi
+        lassign [fit::response $result $frequency] fr fi
+        set deviation [expr {abs(20*log10(hypot($fr, $fi)/hypot($hr, $hi)))}]
+        if {$deviation > $residual} {
+            set residual $deviation
+        }
+    }
+    dict set result residual_db $residual
+    dict set result band [list [lindex $band 0 0] [lindex $band end 0]]
+
+    # SANITY
+    set f0 [dict get $result f0_hz]
+    if {$f0 < [lindex $f0_range 0] || $f0 > [lindex $f0_range 1]} {
+        error "fitted f0 [format %.4g $f0] Hz is outside $f0_range Hz"
+    }
+    if {$q < [lindex $q_range 0] || $q > [lindex $q_range 1]} {
+        error "fitted Q [format %.4g $q] is outside $q_range"
+    }
+    if {abs($gain) < [lindex $gain_range 0] || abs($gain) > [lindex $gain_range 1]} {
+        error "fitted centre gain [format %.4g $gain] is outside $gain_range in magnitude"
+    }
+    if {abs($wz) > $w0} {
+        error "fitted zero [format %.4g [expr {$wz/(2*$pi)}]] Hz lies beyond f0"
+    }
+    if {$residual > $residual_bound_db} {
+        error "fit misses the table by [format %.3f $residual] dB, more than $residual_bound_db dB"
+    }
+    return $result
+}
+
+# THIRD-ORDER COEFFICIENT
+# The biquad's distortion is referred to its input: y = H(x + a3 x^3). A tone of peak X at f
+# gives |H(f)| X at f and |H(3f)| |a3| X^3/4 at 3f, so |a3| follows from the measured third
+# harmonic and |H(3f)| of the fit, which lets the model give back the measured HD3. The sign
+# is compressive unless the fundamental came out above the small-signal gain.
+proc fit::third_order {input_peak third_peak h3_magnitude expanding} {
+    if {$input_peak <= 0 || $third_peak < 0 || $h3_magnitude <= 0} {
+        error "third-order coefficient needs a drive, a measured harmonic and a non-zero |H(3f)|"
+    }
+    set magnitude [expr {4.0*$third_peak/($h3_magnitude*pow($input_peak, 3))}]
+    return [expr {$expanding ? $magnitude : -$magnitude}]
+}
+
+# Fixed capacitance of an integrator node in LSB units, from fc proportional to 1/(cfix + code)
+proc fit::fixed_capacitance {fc_code0 fc_code15} {
+    if {$fc_code0 <= $fc_code15 || $fc_code15 <= 0} {
+        error "code 0 ($fc_code0) must tune above code 15 ($fc_code15)"
+    }
+    return [expr {15.0/($fc_code0/double($fc_code15) - 1.0)}]
+}
+
+# PARAMETER FILE
+proc fit::write_parameters {path parameters} {
+    set lines {}
+    foreach key {corner code cfix f0_hz q gain fz_hz a3 vcm} {
+        if {![dict exists $parameters $key]} {
+            error "parameter $key is missing"
+        }
+        set value [dict get $parameters $key]
+        if {$key ne "corner" && $key ne "code"} {
+            set value [format %.9g $value]
+        }
+        lappend lines "$key $value"
+    }
+    set handle [open $path w]
+    puts $handle "# ASHEN biquad, fitted at corner [dict get $parameters corner]"
+    puts $handle [join $lines \n]
+    close $handle
+}
