@@ -147,13 +147,15 @@ if {[catch {fit::fixed_capacitance $fc_code0 $fc_code15} cfix]} {
 # ONE BIQUAD AT THE SAME CODE
 # The tone is on from the start, which leaves the operating point and AC alone. The
 # envelope of one biquad settles in about 0.4 us, and the 0.4 us window then holds whole
-# periods of 15 and 45 MHz.
+# periods of 15 and 45 MHz. At 400 mVpp the biquad compresses by a tenth of a dB or more,
+# well above the error of the transient. The tone is 400 mVpp, where the biquad compresses by a tenth
+# of a dB or more, well above the error of the transient.
 set deck [string map [list %HEADER% $env(SIGNOFF_HEADER) %NETLIST% $env(SIGNOFF_NETLIST) \
     %INCLUDE% $include_dir %CODE% $code] {ASHEN model bench, one biquad at code %CODE%
 
 .include %HEADER%
 .include %NETLIST%
-.param amp1=0.05 f1=15meg td1=0 amp2=0 f2=15meg
+.param amp1=0.2 f1=15meg td1=0 amp2=0 f2=15meg
 .param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
 .param code=%CODE%
 .include %INCLUDE%/fixture.spi
@@ -209,8 +211,8 @@ set vcm [number $biquad biquad_vcm biquad.sp]
 set input_peak [number $biquad biquad_in biquad.sp]
 set fundamental [number $biquad biquad_fundamental biquad.sp]
 set third [number $biquad biquad_third biquad.sp]
-if {abs($input_peak/0.05 - 1) > 0.02} {
-    fail "the biquad was driven at $input_peak V peak, not 50 mV"
+if {abs($input_peak/0.2 - 1) > 0.02} {
+    fail "the biquad was driven at $input_peak V peak, not 200 mV"
 }
 
 # FIT
@@ -231,9 +233,11 @@ foreach row $biquad_rows next [lrange $biquad_rows 1 end] {
 if {$gain_15mhz eq ""} {
     fail "biquad table does not cover 15 MHz"
 }
-set compression [expr {20*log10($gain_15mhz*$input_peak/$fundamental)}]
-lassign [fit::response $fitted 45e6] h3_re h3_im
-set a3 [fit::third_order $input_peak $third [expr {hypot($h3_re, $h3_im)}] [expr {$compression < 0}]]
+set gain_ratio [expr {$fundamental/($gain_15mhz*$input_peak)}]
+set compression [expr {-20*log10($gain_ratio)}]
+if {[catch {fit::third_order $input_peak $gain_ratio} a3]} {
+    fail $a3
+}
 
 # PARAMETERS
 set parameters [dict merge $fitted [dict create corner $corner code $code cfix $cfix a3 $a3 vcm $vcm]]

@@ -123,15 +123,11 @@ if {![catch {fit::biquad $rows} fitted]} {
 report fit_residual_bound $problems
 
 # THIRD-ORDER COEFFICIENT
-# HD3 made from a known a3 through |H(3f)| of a known biquad, for either sign.
-set known [dict create f0_hz 14.91e6 q 1.225 gain 1.107 fz_hz 0.43e6]
-lassign [fit::response $known 45e6] h3_re h3_im
-set h3 [expr {hypot($h3_re, $h3_im)}]
-foreach a3 {-2.5 1.4} {
-    set drive 0.05
-    set third [expr {$h3*abs($a3)*pow($drive, 3)/4}]
+# Large-signal gain made from a known a3 at 400 mVpp, for either sign.
+foreach a3 {-0.8 0.3} {
+    set drive 0.2
     set problems {}
-    set recovered [fit::third_order $drive $third $h3 [expr {$a3 > 0}]]
+    set recovered [fit::third_order $drive [expr {1 + 0.75*$a3*$drive*$drive}]]
     lappend problems {*}[near a3 $recovered $a3 1e-9]
     report fit_a3_[expr {$a3 < 0 ? "compressive" : "expansive"}] $problems
 }

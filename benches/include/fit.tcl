@@ -333,16 +333,16 @@ proc fit::biquad {rows {iterations 4}} {
 }
 
 # THIRD-ORDER COEFFICIENT
-# The biquad's distortion is referred to its input: y = H(x + a3 x^3). A tone of peak X at f
-# gives |H(f)| X at f and |H(3f)| |a3| X^3/4 at 3f, so |a3| follows from the measured third
-# harmonic and |H(3f)| of the fit, which lets the model give back the measured HD3. The sign
-# is compressive unless the fundamental came out above the small-signal gain.
-proc fit::third_order {input_peak third_peak h3_magnitude expanding} {
-    if {$input_peak <= 0 || $third_peak < 0 || $h3_magnitude <= 0} {
-        error "third-order coefficient needs a drive, a measured harmonic and a non-zero |H(3f)|"
+# The biquad's in-band distortion is referred to its input: y = H(x + a3 x^3). A tone of
+# peak X in band comes out at |H(f)| X (1 + 3 a3 X^2/4), so a3 follows from the gain at X
+# over the small-signal gain. One cubic does not give both the cell's compression and its
+# third harmonic at 45 MHz, so a3 is taken from compression, the in-band effect that the
+# model is run for.
+proc fit::third_order {input_peak gain_ratio} {
+    if {$input_peak <= 0 || $gain_ratio <= 0} {
+        error "third-order coefficient needs a drive and a positive gain ratio"
     }
-    set magnitude [expr {4.0*$third_peak/($h3_magnitude*pow($input_peak, 3))}]
-    return [expr {$expanding ? $magnitude : -$magnitude}]
+    return [expr {4.0*($gain_ratio - 1.0)/(3.0*$input_peak*$input_peak)}]
 }
 
 # Fixed capacitance of an integrator node in LSB units, from fc proportional to 1/(cfix + code)
