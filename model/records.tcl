@@ -196,14 +196,15 @@ if {[auto_execok gnuplot] eq ""} {
     fail "gnuplot not found on PATH"
 }
 set plot {}
-lappend plot "set terminal pngcairo size 640,400 font ',10'"
+lappend plot "set terminal pngcairo size 640,420 font ',10' noenhanced"
 lappend plot "set output '[file join $root doc ashen_compression.png]'"
 lappend plot "set logscale x"
 lappend plot "set xlabel 'Input at 15 MHz (mVpp, differential)'"
 lappend plot "set ylabel 'Compression (dB)'"
 lappend plot "set key top left"
 lappend plot "set grid"
-lappend plot "set label 1 'model lines, transistor spot checks as points; make records on commit $commit' at screen 0.02, screen 0.03 font ',8'"
+lappend plot "set title 'Model (lines) and transistors (points), make records on commit $commit' font ',9'"
+lappend plot "set yrange \[-3:12\]"
 set series {}
 set index 0
 foreach corner $corners {
