@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 DRAWN_LEAVES := ashen_transconductor ashen_cap_array ashen_hold
 LVS_NETLISTS := $(DRAWN_LEAVES:%=$(BUILD)/lvs/%.spice) $(BUILD)/lvs/ashen_biquad.spice
 
-.PHONY: all netlists lvs-netlists tools test check response crossings plots clean
+.PHONY: all netlists lvs-netlists tools test check response crossings plots datasheet-plots clean
 
 all: netlists lvs-netlists layout
 
@@ -71,11 +71,22 @@ crossings: netlists
 	signoff sim signoff/ashen.toml startup --corner tt --samples 0 --at tramp=1m \
 	  2>&1 | tee $(BUILD)/crossings/startup_slow_ramp.log
 
-# the layout picture of the docs, committed with this rule as its generator
-plots: doc/ashen_biquad_layout.png
+# pictures of the docs, committed with their generators: the layout picture from the
+# rule below, the datasheet plots from doc/plots/
+plots: doc/ashen_biquad_layout.png datasheet-plots
 
 doc/ashen_biquad_layout.png: $(BUILD)/layout/ashen_biquad.gds layout/plot_layout.py
 	klayout -zz -rd cell=ashen_biquad -rd png=$@ -rd width=900 -r layout/plot_layout.py
+
+# each script runs its bench of benches/plots.toml (extracted biquad) and writes its PNGs
+# from the run folders
+DATASHEET_SCRIPTS := response noise wakeup
+
+datasheet-plots: netlists lvs-netlists layout
+	@command -v gnuplot >/dev/null || { echo "error: gnuplot not found on PATH" >&2; exit 1; }
+	@for script in $(DATASHEET_SCRIPTS); do \
+	  tclsh doc/plots/$$script.tcl || exit 1; \
+	done
 
 test: netlists
 	tclsh tests/run.tcl
