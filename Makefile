@@ -7,12 +7,12 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 DRAWN_LEAVES := ashen_transconductor ashen_cap_array ashen_hold
 LVS_NETLISTS := $(DRAWN_LEAVES:%=$(BUILD)/lvs/%.spice) $(BUILD)/lvs/ashen_biquad.spice
 
-.PHONY: all netlists lvs-netlists tools test check response crossings plots datasheet-plots clean
+.PHONY: all netlists lvs-netlists tools test model-lint check response crossings plots datasheet-plots records clean
 
 all: netlists lvs-netlists layout
 
 tools:
-	@for tool in xschem ngspice signoff tclsh; do \
+	@for tool in xschem ngspice signoff tclsh iverilog vvp verilator; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool not found on PATH" >&2; exit 1; }; \
 	done
 	@test -f $(XSCHEMRC) || { echo "error: no xschemrc at $(XSCHEMRC) (is the sky130A kit installed?)" >&2; exit 1; }
@@ -70,6 +70,13 @@ crossings: netlists
 	  2>&1 | tee $(BUILD)/crossings/response_mismatch.log
 	signoff sim signoff/ashen.toml startup --corner tt --samples 0 --at tramp=1m \
 	  2>&1 | tee $(BUILD)/crossings/startup_slow_ramp.log
+	signoff sim benches/crossings.toml input_cm --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4 \
+	  2>&1 | tee $(BUILD)/crossings/input_cm.log
+
+# the model's long records, outside CI: compression and two tones at five corners with
+# transistor spot checks; writes doc/model_records.rst and doc/ashen_compression.png
+records: netlists lvs-netlists layout
+	tclsh model/records.tcl
 
 # pictures of the docs, committed with their generators: the layout picture from the
 # rule below, the datasheet plots from doc/plots/
@@ -88,8 +95,20 @@ datasheet-plots: netlists lvs-netlists layout
 	  tclsh doc/plots/$$script.tcl || exit 1; \
 	done
 
-test: netlists
+# the model must build warning-free in both simulators
+MODEL_SOURCES := model/ashen_tb.sv model/ashen.sv model/ashen_biquad.sv
+
+model-lint: tools
+	@mkdir -p $(BUILD)/model
+	iverilog -g2012 -Wall -o $(BUILD)/model/lint.vvp $(MODEL_SOURCES) > $(BUILD)/model/iverilog.log 2>&1 \
+	  || { cat $(BUILD)/model/iverilog.log; exit 1; }
+	@test ! -s $(BUILD)/model/iverilog.log || { cat $(BUILD)/model/iverilog.log; echo "error: iverilog warned" >&2; exit 1; }
+	verilator --lint-only -Wall --top-module ashen_tb $(MODEL_SOURCES)
+
+test: netlists model-lint
 	tclsh tests/run.tcl
+	tclsh tests/fit.tcl
+	tclsh tests/model.tcl
 
 # tests, then sign-off of every configuration; OPEN (all failures pending) passes
 check: test lvs-netlists layout
@@ -104,7 +123,7 @@ check: test lvs-netlists layout
 	    *) status=1 ;; \
 	  esac; \
 	done; \
-	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== signoff/pending"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(empty)"; fi; \
 	exit $$status
 
 clean:

@@ -312,6 +312,36 @@ would need a break inside the cell, which the product does not have. On a scratc
 copy of the cell with a real break (scratch run at one corner, 83.40 against 83.38
 degrees), the method agreed with a full double injection to 0.02 degrees.
 
+Model
+-----
+
+The real-number model under model/ is three copies of one biquad, each
+H(s) = A (s + wz)/(s^2 + (w0/Q) s + w0^2) behind an input cubic x + a3 x^3,
+bilinear at 1 ns and pre-warped at w0. The model bench (benches/model.tcl, a command
+bench of signoff/ashen.toml) fits it at every corner:
+
+* The filter, with the extracted biquad three times, is trimmed by the shared
+  search, and its AC at the trimmed code is written.
+* One extracted biquad with its replica bias and a 0.5 pF load runs at that code.
+  Its AC is fitted by Levy's linearised least squares over its own -3 dB band with
+  four reweighted passes, and the fit must stay within 0.1 dB of the table.
+* a3 is taken from the biquad's gain at 400 mVpp against its small-signal gain
+  (failure 18). cfix, the fixed capacitance of a node in LSB units, comes from the
+  filter's fc at codes 0 and 15.
+* The model sweeps 1 to 100 MHz in Icarus, and fc and centre gain are measured on
+  both tables with the definition of the trim search.
+
+With ``signoff sim signoff/ashen.toml model`` at the five corners on commit 1f6e0b9
+the model agrees within 0.27 dB (ss_hot) and 1.01% (ss_hot), against 0.5 dB and 3%.
+The model reads high in both, because in the filter biquads 1 and 2 drive the next
+G1 gates and the dummy rather than the bench's 0.5 pF, and the single biquad's
+response cubed is already 0.115 dB above the filter at ff_hot.
+
+The planted fault of the model rows reverses the tuning word on biquad 2. It moves
+fc_error_pct to 16.5% at tt (code 5 reads as 10) and 10.2% at ff_hot (code 8 reads
+as 1), and leaves ss_hot (code 0) and ff_cold (code 15) alone, since those codes
+read the same reversed (``signoff sim`` on a patched copy, commit c200714).
+
 Layout of the biquad
 --------------------
 
@@ -817,6 +847,27 @@ Design failures
     filter's own biquads. At ff_hot on the first cut the new method read 0.12446,
     the copy's figure to five digits (``signoff sim``, both on commit a0e57e0 with
     the new deck in the working tree).
+
+18. **The model's cubic from the third harmonic.** The first model bench took a3
+    from the biquad's HD3 at 100 mVpp, referred to its input through |H(45 MHz)|.
+    It came out expansive at four corners and about four times the size that the
+    fundamental's change implies (model bench runs on commit c200714), so the model
+    would have expanded where the filter compresses. One cubic can't give both the
+    cell's harmonic and its in-band compression. Fix: a3 from the gain at 400 mVpp,
+    where one biquad compresses by 0.02 dB (tt) to 1.47 dB (ss_cold) and expands by
+    0.09 dB at ff_cold. The
+    model then gives compression within 0.5 dB of the transistors at 400 mVpp
+    (model records).
+19. **A fault that the model rows did not see.** Leaving out the dummy loads of
+    biquads 1 and 2 moved fc_error_pct to 1.80% at tt and 2.89% at ss_hot, inside
+    the 3% row, so it could not stand as the model fault. The tuning word reversed
+    on biquad 2 is used instead (see Model).
+20. **In-band two-tone products.** Two tones at 14.5 and 15.5 MHz, 100 mVpp each,
+    give third-order products of -29 dBc at tt and -14.5 dBc at ss_cold on the
+    extracted filter (model records), far above what the single-tone compression
+    implies. The products scale as third order. No row of the specification covers
+    them and the design is unchanged. The datasheet keeps the in-band sum to
+    100 mVpp and says that the model does not predict them.
 
 Three attempts at 0 to +1 dB a biquad
 -------------------------------------

@@ -1,0 +1,455 @@
+ASHEN datasheet
+===============
+
+ASHEN is a sixth-order Gm-C bandpass channel filter macro centred on 15 MHz, on
+SKY130 at 1.8 V. It sits between the mixer and the limiter or ADC of a low-IF
+receiver in a duty-cycled radio, where it selects the channel and rejects the
+image and the 1 MHz neighbourhood. The radio sleeps most of the time, so the filter
+powers down to a fraction of a microamp and is back at its noise floor within
+0.2 us of release.
+
+Three equal two-integrator-loop biquads are cascaded. Every transconductor is one
+low-voltage cell: two nfet_01v8_lvt inputs over two PMOS loads in saturation, with a
+pair of triode NMOS in the tail path for common-mode feedback. A replica half-cell
+in a loop with a five-transistor amplifier sets the load gate voltage Vp, so that
+an input at VDD/2 gives an output at VDD/2. The cell's gm follows size, supply and
+process, so the centre frequency is trimmed by a 4-bit binary cap_mim_m3_1 array at
+every integrator node. In power-down the cells are cut off by headers and footers
+while Vp and every integrator node are held near their operating points.
+
+The technique is that of "A CMOS 15 MHz, 2.6 mW, sixth-order bandpass Gm-C filter"
+(Yoo, Jung and Kim, Journal of the Korean Institute of Electronics Engineers, 1997,
+in Korean; title given in translation), Sections II and III.
+
+Every figure below names the run that made it. "Extracted" figures come from the
+filter with the drawn biquad extracted (capacitance only) and placed three times
+and the replica bias from its schematic; "schematic" figures have every block from
+its schematic with the drawn parasitics as wire-load estimates; "model" figures
+come from the real-number SystemVerilog model.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.8 V nominal, 1.62 to 1.98 V
+   * - INP, INN
+     - input
+     - differential input, common mode VDD/2
+   * - OUTP, OUTN
+     - output
+     - differential bandpass output, common mode VDD/2, up to 0.5 pF a side
+   * - IREF
+     - input
+     - 10 uA reference current, sunk into the macro
+   * - PD
+     - input
+     - power-down, active high, CMOS levels
+   * - D0 to D3
+     - input
+     - tuning code, D3 is the MSB; a larger code adds capacitance and lowers fc
+
+The SPICE subcircuit is ``ashen VDD VSS INP INN OUTP OUTN IREF PD D0 D1 D2 D3``.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+     - Note
+   * - Supply
+     - 1.62 to 1.98 V
+     - a trim holds only at the supply where it was made
+   * - Temperature
+     - -40 to 85 C
+     -
+   * - Reference current
+     - 10 uA
+     - from the bench in every run
+   * - Source
+     - 1 kOhm a side
+     - as in every bench
+   * - Load
+     - at most 0.5 pF a side
+     - every bench loads each output with 0.5 pF
+   * - Input common mode
+     - VDD/2 - 50 mV to VDD/2 + 300 mV
+     - gain at 15 MHz within 1 dB of its value at VDD/2 (see Input common mode)
+   * - Input amplitude
+     - 100 mVpp differential
+     - compression at most 0.04 dB at every corner
+
+Performance
+-----------
+
+Every row of the specification at the five corners of sign-off, from ``signoff run
+signoff/ashen.toml`` (extracted) and ``signoff run benches/ashen_schematic.toml
+--only spec`` (schematic), both on commit c9151b5. Each cell gives the extracted
+figure first and the schematic one after the slash. The corners are tt (1.8 V,
+27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and
+ff_hot (1.98 V, 85 C), with the passives of the same process corner. Each is trimmed
+to its best code by the search below. Power is a row at tt only and the wake-up
+rows run at 85 C, so their tt, ss_hot and ff_hot columns are the tt, ss and ff
+processes at 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Centre frequency at the best code (MHz)
+     - 13.5 to 16.5
+     - 14.85 / 14.90
+     - 14.64 / 14.74
+     - 14.55 / 14.68
+     - 15.41 / 15.24
+     - 14.63 / 14.63
+   * - Attenuation of 1 MHz against 15 MHz (dB)
+     - at least 40
+     - 73.87 / 73.84
+     - 75.75 / 75.81
+     - 75.45 / 75.58
+     - 73.42 / 73.13
+     - 71.21 / 71.14
+   * - Input-referred noise, 10 to 20 MHz (uV rms)
+     - at most 300 (stretch 200)
+     - 159.4 / 159.4
+     - 151.5 / 151.6
+     - 218.6 / 218.5
+     - 116.0 / 114.9
+     - 182.1 / 181.4
+   * - HD3, 100 mVpp at 15 MHz (dBc)
+     - at most -40
+     - -68.21 / -68.08
+     - -53.93 / -53.50
+     - -62.75 / -62.12
+     - -69.64 / -70.49
+     - -80.12 / -80.47
+   * - Supply power, enabled (mW)
+     - at most 3, tt
+     - 2.51 / 2.47
+     - tt only
+     - tt only
+     - tt only
+     - tt only
+   * - Power-down current (uA)
+     - at most 2 (stretch 0.5)
+     - 0.197 / 0.197
+     - 0.166 / 0.166
+     - 0.156 / 0.156
+     - 0.253 / 0.253
+     - 0.240 / 0.240
+   * - Wake-up after 1 ms of power-down at 85 C (us)
+     - at most 2
+     - 0.167 / 0.167
+     - 85 C only
+     - 0.183 / 0.183
+     - 85 C only
+     - 0.183 / 0.133
+   * - Two-tone selectivity, 1 and 15 MHz (dB)
+     - at least 40
+     - 73.55 / 73.52
+     - 76.01 / 76.28
+     - 75.25 / 75.50
+     - 73.17 / 72.86
+     - 70.91 / 70.83
+   * - Replica loop phase margin (deg)
+     - at least 45
+     - 69.7 / 67.9
+     - 77.6 / 76.5
+     - 71.8 / 70.3
+     - 68.0 / 66.0
+     - 64.1 / 61.9
+   * - Common-mode return ratio
+     - at most 0.5
+     - 0.171 / 0.171
+     - 0.023 / 0.023
+     - 0.131 / 0.130
+     - 0.182 / 0.181
+     - 0.308 / 0.309
+   * - Start-up after a 100 ns supply ramp (us)
+     - at most 10
+     - 0.69 / 0.65
+     - 0.82 / 0.77
+     - 1.01 / 0.96
+     - 0.54 / 0.51
+     - 0.66 / 0.61
+   * - Output common mode minus VDD/2, 20 samples, 3 sigma (mV)
+     - reported, tt
+     - -25.0 / -25.3
+     - tt only
+     - tt only
+     - tt only
+     - tt only
+
+Power at each corner
+--------------------
+
+The cell current follows VDD/2, threshold and mobility, since IREF sets only the
+bias amplifier. The supply power with a 15 MHz tone, at the trimmed code, from
+``signoff sim signoff/ashen.toml power --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--samples 0`` on commit e43e09c (extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Power (mW)
+     - 2.51
+     - 0.92
+     - 1.17
+     - 5.31
+     - 4.34
+
+The specification holds power at the typical corner only (at most 3 mW). At the fast
+corners the filter draws about twice as much.
+
+Response and trim
+-----------------
+
+.. image:: ashen_response.png
+
+.. image:: ashen_fc_code.png
+
+The array steps fc by 4 to 14% a code, finest at the high codes. The trim used by
+every bench steps the code from 0 to 15, runs an AC analysis at each, takes fc as
+the geometric mean of the -3 dB edges about the peak, and keeps the code whose fc
+is nearest 15 MHz. A receiver can run the same search with a tone or a noise
+measurement at its output. At tt the search picks code 5 (14.85 MHz, extracted).
+
+fc at a fixed code follows the supply, because gm does. At tt and code 5
+(``make crossings`` on commit 0cd912d, whose circuits commit c9151b5 leaves
+unchanged), fc is 11.06 MHz at 1.62 V, 14.85 MHz at 1.8 V and 18.29 MHz at
+1.98 V, and the best codes at 1.62 and 1.98 V are 2 and 8. A trim holds only at
+the supply where it was made, so the code must be searched again after a supply
+change: near 1.8 V, fc moves by about 1% for 7 mV.
+
+Mismatch moves fc as well. Over 20 fixed-seed samples at tt, fc at code 5 ranged
+from 14.49 to 15.54 MHz untrimmed, and the three stages' w0 differed by 1.39% at
+worst (same run). The trim is made on the whole filter, so it takes out the
+common part.
+
+Wake-up
+-------
+
+.. image:: ashen_wakeup.png
+
+The wake-up at 85 C on the tt process, at the code trimmed at 85 C (code 3), from
+``signoff sim benches/plots.toml plot_wakeup --corner tt --at temp=85`` on commit
+ef3b59e (extracted). The filter runs enabled, spends 1 ms in power-down with the input
+at VDD/2, and is released with a 100 mVpp 15 MHz tone that started 200 ns earlier.
+The output amplitude is within 1 dB of its steady state 0.167 us after release. The
+output common mode dips by about 165 mV in the first 10 ns and is back within 30 mV
+after 0.026 us. Vp drifts from 0.871 V to 0.805 V during the hold, is back near
+0.87 V within about 0.05 us of release and settles over the next 0.5 us, which the
+signal does not wait for.
+
+At 85 C the wake-up is 0.167 us on the tt process, 0.183 us on ss and 0.183 us on
+ff (extracted sign-off run above), against the specification's 2 us. Since every
+node is parked near its operating point, the wake-up is set by the filter's own
+envelope time constant, about 40 ns a biquad.
+
+Noise
+-----
+
+.. image:: ashen_noise.png
+
+Input-referred noise density at the five corners, each at its trimmed code, from
+``signoff sim benches/plots.toml plot_noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
+on commit ef3b59e (extracted). In the band the density is about 40 to 60
+nV/sqrt(Hz), lowest at ff_cold and highest at ss_hot. Outside the band the filter's
+gain falls and the input-referred density rises. Integrated from 10 to 20 MHz the
+noise is 116.0 uV rms at ff_cold, 159.4 at tt and 218.6 at ss_hot, against the
+specification's 300 uV rms (stretch 200 uV rms, missed at ss_hot). The 1 kOhm
+sources give about 18 uV rms of it.
+
+Linearity
+---------
+
+The specification's input is 100 mVpp. With it the filter compresses by at most
+0.04 dB and HD3 is at most -53.93 dBc (ss_cold), from the extracted sign-off run
+above. Above it the compression rises fast, most at ss_cold, where the branches
+carry about 4 uA.
+
+.. image:: ashen_compression.png
+
+Two tones in band are harder. With 14.5 and 15.5 MHz at 100 mVpp each (200 mVpp
+peak), the transistors give third-order products of -29 dBc at tt and -14.5 dBc at
+ss_cold, where the model, whose cubic is fitted to compression, gives -65 and -29 dBc.
+Halving one tone at tt (``signoff sim benches/records.toml two_tone --corner tt --at
+amp1=0.025`` on commit 133b5ac) lowers the product on its own side by 12 dB and the
+other by 6 dB, so the products are of third order. A single-tone test does not show
+them, and we have not traced where in the cell they arise. The in-band sum should
+stay below 100 mVpp peak to peak.
+
+The compression curves and two-tone products of the model at five corners, with a
+transistor spot check of each and their difference, are recorded in the model
+records (``make records``).
+
+Input common mode
+-----------------
+
+The filter is built to take its input at VDD/2, the output common mode of a
+previous ASHEN or of a mixer biased the same way. The input cells' tails are set by
+the input common mode, so gain moves with it. Gain at 15 MHz at the trimmed code,
+with the input common mode stepped about VDD/2 (``signoff sim
+benches/crossings.toml input_cm --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--samples 0`` on commit e43e09c, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset from VDD/2 (mV)
+     - tt (dB)
+     - ss_cold (dB)
+     - ss_hot (dB)
+     - ff_cold (dB)
+     - ff_hot (dB)
+   * - -200
+     - -1.50
+     - -5.42
+     - -2.24
+     - -1.04
+     - -1.17
+   * - -100
+     - 1.02
+     - 0.96
+     - 1.26
+     - 0.95
+     - 0.42
+   * - -50
+     - 1.84
+     - 2.49
+     - 2.31
+     - 1.63
+     - 0.99
+   * - 0
+     - 2.43
+     - 3.29
+     - 3.03
+     - 2.12
+     - 1.43
+   * - 100
+     - 3.08
+     - 3.80
+     - 3.74
+     - 2.69
+     - 1.96
+   * - 300
+     - 3.31
+     - 4.07
+     - 3.94
+     - 2.93
+     - 2.02
+
+Within -50 to +300 mV the gain stays within 1 dB of its value at VDD/2 at every
+corner, and the peak stays within 1% in frequency. Below -100 mV it falls fast,
+by 2.3 dB at ss_cold already at -100 mV.
+
+Layout
+------
+
+.. image:: ashen_biquad_layout.png
+
+One biquad with its two capacitor arrays and hold switches is drawn (``make
+layout``). It is 490.2 um wide and 163.4 um high, 0.080 mm2 (ashen_biquad.area_um2
+from ``signoff run signoff/ashen_biquad.toml`` on commit c9151b5), clean in the
+DRC of KLayout and Magic and matched in LVS. The whole macro has not been drawn.
+Our estimate is three biquads (0.240 mm2), the replica bias with its 4 pF hold
+capacitor and amplifier (about 0.005 mm2), the VPARK and VCM dividers (about
+0.018 mm2 of res_high_po) and 10% for the wiring between them, about 0.29 mm2.
+
+Model
+-----
+
+The real-number SystemVerilog model (model/) has the macro's pins in real and logic
+form: inp, inn, outp, outn, pd and d[3:0]. Each of its three biquads is a lossy
+bandpass with w0, Q, centre gain and the transmission zero, bilinear at 1 ns and
+pre-warped at w0, with an input cubic a3 for compression. The parameters come from
+a file per corner and code, written by the model bench from the extracted biquad at
+the filter's trimmed code. At other codes w0 scales by the capacitance ratio, with
+Q and gain held. In power-down the outputs sit at the common mode and the biquads
+restart from rest at release, so the model's wake-up is the filter's envelope
+alone. It builds warning-free in Icarus (``iverilog -g2012``) and Verilator.
+
+Agreement with the extracted filter at its trimmed code, from ``signoff sim
+signoff/ashen.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``
+on commit 1f6e0b9:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - fc, model / filter (MHz)
+     - Centre gain, model / filter (dB)
+     - Gain error (dB, at most 0.5)
+     - fc error (%, at most 3)
+   * - tt
+     - 5
+     - 14.913 / 14.848
+     - 2.629 / 2.446
+     - 0.183
+     - 0.438
+   * - ss_cold
+     - 1
+     - 14.773 / 14.637
+     - 3.575 / 3.347
+     - 0.228
+     - 0.930
+   * - ss_hot
+     - 0
+     - 14.696 / 14.549
+     - 3.392 / 3.124
+     - 0.268
+     - 1.012
+   * - ff_cold
+     - 15
+     - 15.427 / 15.408
+     - 2.293 / 2.176
+     - 0.117
+     - 0.126
+   * - ff_hot
+     - 8
+     - 14.664 / 14.634
+     - 1.620 / 1.481
+     - 0.138
+     - 0.202
+
+The model reads 0.1 to 0.3 dB high and up to 1% high in fc, because the cascade
+loads biquads 1 and 2 a little differently from the 0.5 pF of the bench's single
+biquad. Its a3 is fitted to the biquad's compression at 400 mVpp, so the model gives
+compression within 0.5 dB of the transistors at 400 mVpp but misses the in-band
+two-tone products by 15 to 36 dB (see Linearity). Use it for the response, the tuning
+and the envelope, not for intermodulation.
+
+Limits of this release
+----------------------
+
+* The noise stretch row (200 uV rms) is missed at ss_hot, with 218.6 uV rms
+  extracted.
+* Each biquad's gain is +0.45 to +1.18 dB against the plan's 0 to +1 dB, above it at
+  the slow corners. Three attempts are recorded in the design notes.
+* The three stages' w0 can differ by up to 1.39% under mismatch, above the 1% the
+  plan kept for stage mismatch.
+* The trim is not automatic. A later release adds the search at wake-up against the
+  reference clock.

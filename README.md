@@ -10,7 +10,9 @@ array at each integrator node. In power-down the cells are cut off by headers an
 footers while Vp and every integrator node are held near their operating points, so
 the filter is back within about 0.2 us of release. One biquad with its two arrays
 and hold switches is drawn in Magic, and the filter is signed off with that
-biquad extracted and placed three times.
+biquad extracted and placed three times. A real-number SystemVerilog model of the
+cascade is fitted to the extracted biquad at each corner and compared with the
+filter in sign-off. The datasheet is doc/datasheet.rst.
 
 The technique is that of "A CMOS 15 MHz, 2.6 mW, sixth-order bandpass Gm-C filter"
 (Yoo, Jung and Kim, Journal of the Korean Institute of Electronics Engineers, 1997,
@@ -69,11 +71,14 @@ load each output with 0.5 pF.
 | Output common mode minus VDD/2, 20 mismatch samples, 3 sigma | reported | -25.0 mV | -25.3 mV | tt |
 | Whole filter at tt, two-tone selectivity | at least 40 dB | 73.55 dB | 73.52 dB | tt |
 | Biquad centre frequency at its own best code (signoff/ashen_biquad.toml) | 13.5 to 16.5 MHz | 14.70 to 15.42 MHz | not run | ss_hot, ff_cold |
+| Model against transistors, centre gain | at most 0.5 dB | 0.268 dB | not run | ss_hot |
+| Model against transistors, centre frequency | at most 3% | 1.012% | not run | ss_hot |
 
 The noise stretch row (200 uV rms) is missed at ss_hot and is printed as a stretch
 row, which gates nothing. At tt the trim search picks code 5, fc is 14.85 MHz
-extracted and the filter gain is +2.44 dB. The model rows are not measured yet, so
-sign-off ends in SIGNOFF OPEN (see signoff/pending). The drawn biquad is clean in
+extracted and the filter gain is +2.44 dB. The model rows compare the real-number
+model, fitted to the extracted biquad at each corner, with the extracted filter
+(model bench, commit 1f6e0b9). The drawn biquad is clean in
 the DRC of KLayout and Magic and matches LVS in `signoff run
 signoff/ashen_biquad.toml` on commit c9151b5, and it is 490.2 um wide and 163.4 um
 high (0.080 mm2).
@@ -85,21 +90,24 @@ On a fresh machine, from the checkout:
 ```
 make response   # netlists the design, then prints trim_code, fc_mhz, centre_gain_db and atten_1mhz_db at tt
 make layout     # draws one biquad in Magic into build/layout/ashen_biquad.gds
-make check      # the tests of the measurement code, then signoff run on each configuration
+make check      # the tests of the measurement code, the fit and the model, then signoff run on each configuration
 ```
 
 `make check` is what `.ci/run` calls after installing its packages. It needs
-ngspice, xschem, Magic, netgen, KLayout, tclsh and the sky130A kit under
+ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Verilator, tclsh and the
+sky130A kit under
 `$PDK_ROOT` (default `/opt/pdk`), and it needs `signoff`, the sign-off command
 installed on the project's machines. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means every failure is on the pending
 list in `signoff/pending`, which CI prints. While designing, one bench runs at one
 corner with `signoff sim signoff/ashen.toml BENCH --corner tt`.
 
-Two targets run outside CI and their results are recorded in the design notes:
-`make crossings` (each block's shortest bench at six crossing corners, fc against
-supply, stage mismatch and a 1 ms supply ramp) and `make plots` (the layout
-picture in doc/).
+Three targets run outside CI, and their results are recorded in doc/: `make
+crossings` (each block's shortest bench at six crossing corners, fc against supply,
+stage mismatch, a 1 ms supply ramp and the input common-mode range), `make records`
+(the model's compression and two-tone records with transistor spot checks) and
+`make plots` (the layout picture and the datasheet plots). The last two also need
+gnuplot 6 (Debian package gnuplot-nox).
 
 ## Configurations
 
@@ -108,7 +116,8 @@ picture in doc/).
 | `signoff/ashen.toml` | the filter at five corners with the drawn biquad extracted and placed three times; includes the locked limits through `benches/ashen_schematic.toml` |
 | `signoff/ashen_biquad.toml` | one drawn biquad: DRC in KLayout and Magic, LVS, extraction, and its own centre-frequency row at tt, ss_hot and ff_cold |
 | `benches/ashen_schematic.toml` | the same benches and rows with every block from its schematic and wire-load estimates (the schematic column) |
-| `benches/crossings.toml` | the six crossing corners used by `make crossings` |
+| `benches/crossings.toml` | the six crossing corners and the input common-mode bench used by `make crossings` |
+| `benches/records.toml`, `benches/plots.toml` | the transistor spot checks of `make records` and the plot decks of `make plots` |
 
 ## Layout of the repository
 
@@ -117,12 +126,13 @@ picture in doc/).
 | `xschem/` | leaf schematics and symbols: transconductor, capacitor array, hold switches, replica bias |
 | `spice/` | the biquad and the top level, as SPICE above the leaves |
 | `layout/` | Magic Tcl of the drawn biquad (one script a cell and a batch driver), the LVS netlist writer and the KLayout picture script |
-| `benches/` | one ngspice deck a bench; `benches/include/` holds the shared fixture, trim search, operating-point check and measurements |
+| `benches/` | one ngspice deck a bench, and the model bench `model.tcl`; `benches/include/` holds the shared fixture, trim search, operating-point check, measurements and the biquad fit |
+| `model/` | the real-number SystemVerilog model (one biquad, the cascade and its testbench) and the records script |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | tests of the measurement code (`tests/run.tcl`, inputs in `tests/cases/`) and the planted faults (`tests/faults/`) |
-| `doc/` | design notes, the design review table and the layout picture |
+| `tests/` | tests of the measurement code, the fit and the model (`tests/run.tcl`, `tests/fit.tcl`, `tests/model.tcl`, inputs in `tests/cases/`) and the planted faults (`tests/faults/`) |
+| `doc/` | the datasheet, the model records, design notes, the design review table, the plots and their scripts (`doc/plots/`) |
 | `.ci/run` | the CI entry point |
 
 Generated files (netlists, layout, simulation runs, reports) go to `build/`, which
-is never committed. The one committed picture, doc/ashen_biquad_layout.png, is made
-by `make plots`.
+is never committed. The committed pictures in doc/ are made by `make plots` and
+`make records`, and doc/model_records.rst by `make records`.
