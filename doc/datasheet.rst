@@ -435,9 +435,9 @@ on commit 1f6e0b9:
      - 0.138
      - 0.202
 
-The model reads 0.1 to 0.3 dB high and up to 1% high in fc, because the cascade
-loads biquads 1 and 2 a little differently from the 0.5 pF of the bench's single
-biquad. Its a3 is fitted to the biquad's compression at 400 mVpp, so the model gives
+The model reads 0.1 to 0.3 dB high and up to 1% high in fc. Most of that gap is
+already there between one biquad on the bench's 0.5 pF and the cascade, where
+biquads 1 and 2 drive the next stage. Its a3 is fitted to the biquad's compression at 400 mVpp, so the model gives
 compression within 0.5 dB of the transistors at 400 mVpp but misses the in-band
 two-tone products by 15 to 36 dB (see Linearity). Use it for the response, the tuning
 and the envelope, not for intermodulation.

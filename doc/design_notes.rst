@@ -333,9 +333,10 @@ bench of signoff/ashen.toml) fits it at every corner:
 
 With ``signoff sim signoff/ashen.toml model`` at the five corners on commit 1f6e0b9
 the model agrees within 0.27 dB (ss_hot) and 1.01% (ss_hot), against 0.5 dB and 3%.
-The model reads high in both, because in the filter biquads 1 and 2 drive the next
-G1 gates and the dummy rather than the bench's 0.5 pF, and the single biquad's
-response cubed is already 0.115 dB above the filter at ff_hot.
+The model reads high in both. The single biquad's response cubed is already
+0.115 dB above the filter at ff_hot (scratch comparison of the bench's own tables),
+so most of the gap is between one biquad on 0.5 pF and the cascade, where biquads 1
+and 2 drive the next G1 gates and a dummy. We have not separated it further.
 
 The planted fault of the model rows reverses the tuning word on biquad 2. It moves
 fc_error_pct to 16.5% at tt (code 5 reads as 10) and 10.2% at ff_hot (code 8 reads
