@@ -47,11 +47,15 @@ The subcircuit is `ashen VDD VSS INP INN OUTP OUTN IREF PD D0 D1 D2 D3`.
 
 ## Results
 
-The extracted figures come from `signoff run signoff/ashen.toml` on commit c9151b5,
-with the drawn biquad extracted (capacitance only) and placed three times and the
-replica bias simulated from its schematic. The schematic figures come from
-`signoff run benches/ashen_schematic.toml --only spec` on the same commit, with
-every block from its schematic and the drawn parasitics as wire-load estimates.
+The extracted figures come from `signoff run signoff/ashen.toml` in the CI run
+(`.ci/run` in a fresh clone) on commit 2f1e24b, which ended in SIGNOFF PASS, with
+the drawn biquad extracted (capacitance only) and placed three times and the
+replica bias simulated from its schematic. signoff's own table calls these "on the
+schematic", because the replica bias has no layout. Every row but the two model
+rows read the same as the run on commit c9151b5, whose circuits are unchanged. The
+schematic figures come from `signoff run benches/ashen_schematic.toml --only spec`
+on commit c9151b5, with every block from its schematic and the drawn parasitics as
+wire-load estimates.
 The worst corner is named. The benches drive the filter through 1 kOhm a side and
 load each output with 0.5 pF.
 
@@ -77,11 +81,11 @@ load each output with 0.5 pF.
 The noise stretch row (200 uV rms) is missed at ss_hot and is printed as a stretch
 row, which gates nothing. At tt the trim search picks code 5, fc is 14.85 MHz
 extracted and the filter gain is +2.44 dB. The model rows compare the real-number
-model, fitted to the extracted biquad at each corner, with the extracted filter
-(model bench, commit 1f6e0b9). The drawn biquad is clean in
-the DRC of KLayout and Magic and matches LVS in `signoff run
-signoff/ashen_biquad.toml` on commit c9151b5, and it is 490.2 um wide and 163.4 um
-high (0.080 mm2).
+model, fitted to the extracted biquad at each corner, with the extracted filter.
+Both planted circuit faults were caught in the same run. The drawn biquad is clean
+in the DRC of KLayout and Magic, matches LVS and its layout fault was caught in
+`signoff run signoff/ashen_biquad.toml` of the same CI run, and it is 490.2 um wide
+and 163.4 um high (0.080 mm2).
 
 ## Use
 
