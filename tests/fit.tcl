@@ -7,25 +7,7 @@ source [file join $root benches include fit.tcl]
 # KNOWN MISSES, case name and reason
 set known_misses {}
 
-set passed 0
-set failed 0
-set unexpected 0
-
-proc report {case problems} {
-    global passed failed unexpected known_misses
-    if {[llength $problems] == 0} {
-        puts "PASS $case"
-        incr passed
-    } else {
-        incr failed
-        if {[dict exists $known_misses $case]} {
-            puts "MISS $case ([dict get $known_misses $case]): [join $problems {; }]"
-        } else {
-            puts "FAIL $case: [join $problems {; }]"
-            incr unexpected
-        }
-    }
-}
+source [file join [file dirname [info script]] report.tcl]
 
 proc near {name value expected tolerance} {
     if {$expected == 0} {
@@ -226,5 +208,4 @@ if {![catch {fit::write_parameters [file join $scratch params_short.txt] [dict c
 }
 report fit_parameter_file $problems
 
-puts "$passed passed, $failed failed"
-exit [expr {$unexpected > 0}]
+finish

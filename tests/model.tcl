@@ -12,9 +12,7 @@ set pi [expr {acos(-1.0)}]
 set step 1e-9                  ;# STEP_S of the bench
 set tolerance 1e-3             ;# q and gain
 set f0_tolerance 1e-4          ;# the pre-warp puts the centre exactly, so a missing one shows
-set passed 0
-set failed 0
-set unexpected 0
+source [file join [file dirname [info script]] report.tcl]
 
 # PARAMETER FILES
 proc read_params {name} {
@@ -489,19 +487,7 @@ foreach {case command} $cases {
         lassign $result problems note
     }
     set seconds [format %.1f [expr {([clock milliseconds] - $start)/1000.0}]]
-    if {[llength $problems] == 0} {
-        puts "PASS $case ($seconds s) $note"
-        incr passed
-    } else {
-        incr failed
-        if {[dict exists $known_misses $case]} {
-            puts "MISS $case ([dict get $known_misses $case]): [join $problems {; }]"
-        } else {
-            puts "FAIL $case: [join $problems {; }]"
-            incr unexpected
-        }
-    }
+    report $case $problems "($seconds s) $note"
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$unexpected > 0}]
+finish

@@ -4,11 +4,9 @@
 # KNOWN MISSES, case name and reason
 set known_misses {}
 
+source [file join [file dirname [info script]] report.tcl]
 set case_dir [file normalize [file join [file dirname [info script]] cases]]
 cd $case_dir
-set passed 0
-set failed 0
-set unexpected 0
 
 proc expectations {path} {
     set result {}
@@ -76,19 +74,7 @@ foreach path $cases {
         }
     }
 
-    if {[llength $problems] == 0} {
-        puts "PASS $case ($seconds s)"
-        incr passed
-    } else {
-        incr failed
-        if {[dict exists $known_misses $case]} {
-            puts "MISS $case ([dict get $known_misses $case]): [join $problems {; }]"
-        } else {
-            puts "FAIL $case: [join $problems {; }]"
-            incr unexpected
-        }
-    }
+    report $case $problems "($seconds s)"
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$unexpected > 0}]
+finish
