@@ -21,11 +21,7 @@ proc draw_ashen_biquad {} {
     }
 
     # DRAWING HELPERS
-    set snap {{value} {format %.3f [expr {round($value / 0.005) * 0.005}]}}
-    set rect {{snap layer x1 y1 x2 y2} {
-        box values [apply $snap $x1]um [apply $snap $y1]um [apply $snap $x2]um [apply $snap $y2]um
-        paint $layer
-    }}
+    namespace upvar ::drawing snap snap rect rect
     set port_label {{snap name index layer x1 y1 x2 y2} {
         box values [apply $snap $x1]um [apply $snap $y1]um [apply $snap $x2]um [apply $snap $y2]um
         label $name c $layer

@@ -20,6 +20,8 @@ set transconductor(footer_nf) 2
 set transconductor(pitch) 1.2      ;# met2 stripe pitch, the tile is seven pitches wide
 set transconductor(rail) 0.48      ;# VSS and VDD rail width
 
+source [file join [file dirname [info script]] drawing.tcl]
+
 proc draw_ashen_transconductor {} {
     global transconductor
     foreach key [array names transconductor] {
@@ -27,34 +29,13 @@ proc draw_ashen_transconductor {} {
     }
 
     # DRAWING HELPERS
-    set snap {{value} {format %.3f [expr {round($value / 0.005) * 0.005}]}}
-    set rect {{snap layer x1 y1 x2 y2} {
-        box values [apply $snap $x1]um [apply $snap $y1]um [apply $snap $x2]um [apply $snap $y2]um
-        paint $layer
-    }}
-    set mcon {{snap rect x y} {
-        apply $rect $snap mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-        apply $rect $snap metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-    }}
-    set via1 {{snap rect x y} {
-        apply $rect $snap via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-        apply $rect $snap metal1 [expr {$x - 0.18}] [expr {$y - 0.145}] [expr {$x + 0.18}] [expr {$y + 0.145}]
-    }}
+    namespace upvar ::drawing snap snap rect rect mcon mcon via1 via1 place place
+
     # A landing takes an li wire up to a met2 stripe through a stacked mcon and via1.
     # The li wire must cover the landing centre by 0.085 on every side.
     set landing {{snap rect mcon via1 x y} {
         apply $mcon $snap $rect $x $y
         apply $via1 $snap $rect $x $y
-    }}
-    # Devices are placed by their own origin, the centre of the finger array.
-    set place {{name type x y args} {
-        box values 0um 0um 0um 0um
-        magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
-        set definition [instance list celldef $name]
-        select cell $name
-        delete
-        getcell $definition child 0 0 parent ${x}um ${y}um
-        identify $name
     }}
     # Finger geometry of the kit generator: S/D centres, gate centres and the
     # half width of the diffusion, all from the device origin.

@@ -160,31 +160,26 @@ if {[catch {fit::band $rows} band]} {
 report fit_band_cascade $problems
 
 # GARBLED TABLES
-set problems {}
-if {![catch {fit::read_complex_table [file join $case_dir fit_garbled.txt]} message]} {
-    lappend problems "a garbled table was read"
-} elseif {![string match "*line 12: expected frequency, real and imaginary*" $message]} {
-    lappend problems "unclear error: $message"
+# Each read must stop with a message that names the fault.
+proc refused {case read path what pattern} {
+    set problems {}
+    if {![catch {$read $path} message]} {
+        lappend problems "$what was read"
+    } elseif {![string match $pattern $message]} {
+        lappend problems "unclear error: $message"
+    }
+    report $case $problems
 }
-report fit_garbled $problems
+
+refused fit_garbled fit::read_complex_table [file join $case_dir fit_garbled.txt] \
+    "a garbled table" "*line 12: expected frequency, real and imaginary*"
 
 set path [file join $scratch fit_nan.txt]
 write_rows $path [lreplace [synthetic_rows [dict create f0_hz 15e6 q 1.2 gain 1.1 fz_hz 0]] 30 30 {3.0e6 nan 0.1}]
-set problems {}
-if {![catch {fit::read_complex_table $path} message]} {
-    lappend problems "a table with nan was read"
-} elseif {![string match "*line 31: 'nan' is not a number*" $message]} {
-    lappend problems "unclear error: $message"
-}
-report fit_nan $problems
+refused fit_nan fit::read_complex_table $path "a table with nan" "*line 31: 'nan' is not a number*"
 
-set problems {}
-if {![catch {fit::read_gain_table [file join $scratch no_such_table.txt]} message]} {
-    lappend problems "a missing table was read"
-} elseif {![string match "no table *" $message]} {
-    lappend problems "unclear error: $message"
-}
-report fit_missing_table $problems
+refused fit_missing_table fit::read_gain_table [file join $scratch no_such_table.txt] \
+    "a missing table" "no table *"
 
 # PARAMETER FILE
 set path [file join $scratch params.txt]

@@ -129,7 +129,7 @@ gnuplot 6 (Debian package gnuplot-nox).
 |---|---|
 | `xschem/` | leaf schematics and symbols: transconductor, capacitor array, hold switches, replica bias |
 | `spice/` | the biquad and the top level, as SPICE above the leaves |
-| `layout/` | Magic Tcl of the drawn biquad (one script a cell and a batch driver), the LVS netlist writer and the KLayout picture script |
+| `layout/` | Magic Tcl of the drawn biquad (one script a cell, shared drawing helpers and a batch driver), the LVS netlist writer and the KLayout picture script |
 | `benches/` | one ngspice deck a bench, and the model bench `model.tcl`; `benches/include/` holds the shared fixture, trim search, operating-point check, measurements and the biquad fit |
 | `model/` | the real-number SystemVerilog model (one biquad, the cascade and its testbench) and the records script |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
