@@ -275,9 +275,9 @@ Noise
 
 Input-referred noise density at the five corners, each at its trimmed code, from
 ``signoff sim benches/plots.toml plot_noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
-on commit ef3b59e (extracted). In the band the density is about 40 to 60
-nV/sqrt(Hz), lowest at ff_cold and highest at ss_hot. Outside the band the filter's
-gain falls and the input-referred density rises. Integrated from 10 to 20 MHz the
+on commit ef3b59e (extracted). At the centre of the band the density is about 30 to
+60 nV/sqrt(Hz) (read from the plot), lowest at ff_cold and highest at ss_hot.
+Outside the band the filter's gain falls and the input-referred density rises. Integrated from 10 to 20 MHz the
 noise is 116.0 uV rms at ff_cold, 159.4 at tt and 218.6 at ss_hot, against the
 specification's 300 uV rms (stretch 200 uV rms, missed at ss_hot). The 1 kOhm
 sources give about 18 uV rms of it.
