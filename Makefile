@@ -11,6 +11,10 @@ LVS_NETLISTS := $(DRAWN_LEAVES:%=$(BUILD)/lvs/%.spice) $(BUILD)/lvs/ashen_biquad
 
 all: netlists lvs-netlists layout
 
+# every signoff configuration of the filter reads the leaves, the LVS netlist of the
+# biquad and its layout
+SIGNOFF_INPUTS := netlists lvs-netlists layout
+
 tools:
 	@for tool in xschem ngspice signoff tclsh iverilog vvp verilator; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool not found on PATH" >&2; exit 1; }; \
@@ -48,7 +52,7 @@ $(BUILD)/layout/ashen_biquad.gds: $(wildcard layout/*.tcl)
 	ASHEN_CELL=ashen_biquad magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl
 
 # filter at tt: trimmed code, centre frequency, centre gain, 1 MHz attenuation
-response: netlists
+response: $(SIGNOFF_INPUTS)
 	signoff sim signoff/ashen.toml response --corner tt
 
 # crossings of the ranges, outside CI: each block's shortest bench at the six corners of
@@ -57,7 +61,7 @@ response: netlists
 CROSSING_CORNERS := ss_cold_high_supply,ff_hot_low_supply,tt_low_supply,tt_high_supply,ss_cold_low_passives,ff_hot_high_passives
 CROSSING_BENCHES := response bias_loop cm_loop startup powerdown
 
-crossings: netlists
+crossings: $(SIGNOFF_INPUTS)
 	@mkdir -p $(BUILD)/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench"; \
@@ -75,7 +79,7 @@ crossings: netlists
 
 # the model's long records, outside CI: compression and two tones at five corners with
 # transistor spot checks; writes doc/model_records.rst and doc/ashen_compression.png
-records: netlists lvs-netlists layout
+records: $(SIGNOFF_INPUTS)
 	tclsh model/records.tcl
 
 # pictures of the docs, committed with their generators: the layout picture from the
@@ -89,7 +93,7 @@ doc/ashen_biquad_layout.png: $(BUILD)/layout/ashen_biquad.gds layout/plot_layout
 # from the run folders
 DATASHEET_SCRIPTS := response noise wakeup
 
-datasheet-plots: netlists lvs-netlists layout
+datasheet-plots: $(SIGNOFF_INPUTS)
 	@command -v gnuplot >/dev/null || { echo "error: gnuplot not found on PATH" >&2; exit 1; }
 	@for script in $(DATASHEET_SCRIPTS); do \
 	  tclsh doc/plots/$$script.tcl || exit 1; \
@@ -109,9 +113,10 @@ test: netlists model-lint
 	tclsh tests/run.tcl
 	tclsh tests/fit.tcl
 	tclsh tests/model.tcl
+	tclsh tests/make_targets.tcl
 
 # tests, then sign-off of every configuration; OPEN (all failures pending) passes
-check: test lvs-netlists layout
+check: test $(SIGNOFF_INPUTS)
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

@@ -15,12 +15,13 @@ module ashen #(
 
   // The supplies and IREF have no pins here because bias and supply are not modelled.
 
-  localparam int KEYS = 9;
+  localparam int KEYS = 11;
 
   // PARAMETERS FROM THE FILE
   string corner;
   int    code_fit;
-  real   cfix, f0_hz, q, gain, fz_hz, a3, vcm;
+  real   cfix, f0_hz, q, gain, fz_hz, a3, vcm, a3_loop, g4_ratio;
+  int    stages;
   logic  loaded;
 
   function automatic string key_name(int index);
@@ -33,7 +34,9 @@ module ashen #(
       5:       return "gain";
       6:       return "fz_hz";
       7:       return "a3";
-      default: return "vcm";
+      8:       return "vcm";
+      9:       return "a3_loop";
+      default: return "g4_ratio";
     endcase
   endfunction
 
@@ -164,7 +167,9 @@ module ashen #(
           5:       gain = number_value;
           6:       fz_hz = number_value;
           7:       a3 = number_value;
-          default: vcm = number_value;
+          8:       vcm = number_value;
+          9:       a3_loop = number_value;
+          default: g4_ratio = number_value;
         endcase
       end
     end
@@ -180,6 +185,11 @@ module ashen #(
     if (f0_hz <= 0.0) $fatal(1, "ashen: %s: key 'f0_hz' must be positive, not %g", file, f0_hz);
     if (q <= 0.0) $fatal(1, "ashen: %s: key 'q' must be positive, not %g", file, q);
     if (fz_hz < 0.0) $fatal(1, "ashen: %s: key 'fz_hz' must not be negative, not %g", file, fz_hz);
+    if (g4_ratio < 0.0) $fatal(1, "ashen: %s: key 'g4_ratio' must not be negative, not %g", file, g4_ratio);
+
+    // The cells of the loop need w0/Q above the zero and w0^2 above the damping times the zero.
+    if (f0_hz / q <= fz_hz || f0_hz * f0_hz <= (f0_hz / q - fz_hz) * fz_hz)
+      $fatal(1, "ashen: %s: keys 'f0_hz', 'q' and 'fz_hz' give no two-integrator loop", file);
 
     // Code 0 has the highest w0, and the pre-warp needs it below the Nyquist frequency.
     if (f0_hz * (cfix + code_fit) / cfix >= 0.5 / STEP_S)
@@ -192,6 +202,9 @@ module ashen #(
     loaded = 1'b0;
     file = PARAMS;
     void'($value$plusargs("params=%s", file));
+    stages = 3;
+    if ($value$plusargs("stages=%d", stages) && stages != 1 && stages != 3)
+      $fatal(1, "ashen: +stages=%0d is not 1 or 3", stages);
     if (file == "") $fatal(1, "ashen: no parameter file, set PARAMS or +params=FILE");
     read_params(file);
     loaded = 1'b1;
@@ -202,9 +215,9 @@ module ashen #(
   // CASCADE
   // In power-down every state is held at zero, so a release starts from rest and the model's
   // wake-up is the filter envelope alone. The settling of the transistor bias is not modelled.
-  ashen_biquad #(.STEP_S(STEP_S)) stage1 (.code(d), .code_fit, .cfix, .f0_hz, .q, .gain, .fz_hz, .a3);
-  ashen_biquad #(.STEP_S(STEP_S)) stage2 (.code(d), .code_fit, .cfix, .f0_hz, .q, .gain, .fz_hz, .a3);
-  ashen_biquad #(.STEP_S(STEP_S)) stage3 (.code(d), .code_fit, .cfix, .f0_hz, .q, .gain, .fz_hz, .a3);
+  ashen_biquad #(.STEP_S(STEP_S)) stage1 (.code(d), .code_fit, .cfix, .f0_hz, .q, .gain, .fz_hz, .a3, .a3_loop, .g4_ratio);
+  ashen_biquad #(.STEP_S(STEP_S)) stage2 (.code(d), .code_fit, .cfix, .f0_hz, .q, .gain, .fz_hz, .a3, .a3_loop, .g4_ratio);
+  ashen_biquad #(.STEP_S(STEP_S)) stage3 (.code(d), .code_fit, .cfix, .f0_hz, .q, .gain, .fz_hz, .a3, .a3_loop, .g4_ratio);
 
   // TIME STEP
   // The inputs are sampled at every multiple of STEP_S, so a driver should change them
@@ -225,6 +238,7 @@ module ashen #(
       stage1.advance(inp - inn, y1);
       stage2.advance(y1, y2);
       stage3.advance(y2, y3);
+      if (stages == 1) y3 = y1;
       outp = vcm + 0.5 * y3;
       outn = vcm - 0.5 * y3;
     end

@@ -162,8 +162,9 @@ module ashen_tb;
         det        = sum_ss[tone] * sum_cc[tone] - sum_sc[tone] * sum_sc[tone];
         in_phase   = (sum_ys[tone] * sum_cc[tone] - sum_yc[tone] * sum_sc[tone]) / det;
         quadrature = (sum_yc[tone] * sum_ss[tone] - sum_ys[tone] * sum_sc[tone]) / det;
-        $fwrite(handle, "%s %.10g %.6e\n", name[tone], frequency[tone],
-                $sqrt(in_phase * in_phase + quadrature * quadrature));
+        $fwrite(handle, "%s %.10g %.6e %.4f\n", name[tone], frequency[tone],
+                $sqrt(in_phase * in_phase + quadrature * quadrature),
+                $atan2(quadrature, in_phase) * 180.0 / PI);
       end
   endtask
 

@@ -67,7 +67,7 @@ proc tones {params out args} {
     set result [dict create]
     set handle [open $out]
     foreach line [split [read $handle] \n] {
-        if {[llength $line] == 3} {
+        if {[llength $line] == 4} {
             dict set result [lindex $line 0] [lindex $line 2]
         }
     }

@@ -261,8 +261,9 @@ proc tone_table {name tag args} {
     set out [file join $::build_dir [file rootname $name]_$tag.tones]
     bench +params=[file join $::case_dir $name] +out=$out +mode=tones +tsettle=1e-6 +tmeas=2e-6 {*}$args
     set table [dict create]
-    foreach row [read_table $out 3] {
+    foreach row [read_table $out 4] {
         dict set table [lindex $row 0] [lindex $row 2]
+        dict set table [lindex $row 0]_phase [lindex $row 3]
     }
     return $table
 }
@@ -290,6 +291,58 @@ proc product_level {params code inputs f_product kind} {
 
 proc db {ratio} {
     return [expr {20.0*log10($ratio)}]
+}
+
+# One stage with a cubic on its loop cells alone, against the describing function of
+# the cells: a cell driven by the phasor X passes X (1 + 3 a3_loop |X|^2 / 4). The node
+# equations are solved by iteration at the analog frequency W = k tan(w T / 2), where the
+# trapezoidal step is exact for the linear part, and the third harmonic is left out.
+proc describing_response {params code f amplitude} {
+    lassign [tuned $params $code] w0 wz
+    set q [dict get $params q]
+    set a3 [dict get $params a3_loop]
+    set a [expr {[dict get $params gain]*$w0*$w0 / ($q*sqrt($w0*$w0 + $wz*$wz))}]
+    set damping [expr {$w0/$q - $wz}]
+    set loop [expr {sqrt($w0*$w0 - $damping*$wz)}]
+    set g4 [expr {min([dict get $params g4_ratio]*abs($a), $damping)}]
+    set loss [expr {$damping - $g4}]
+    set k [expr {$w0 / tan(0.5*$w0*$::step)}]
+    set w [expr {$k*tan($::pi*$f*$::step)}]
+    set u [list [expr {$a*$amplitude}] 0.0]
+    set v1 [cmul [list $amplitude 0.0] [stage_response $params $code $f]]
+    for {set pass 0} {$pass < 200} {incr pass} {
+        set e1 [expr {1.0 + 0.75*$a3*[cabs $v1]**2}]
+        set v2 [cdiv [cmul [list [expr {$loop*$e1}] 0.0] $v1] [list $wz $w]]
+        set e2 [expr {1.0 + 0.75*$a3*[cabs $v2]**2}]
+        set v1 [cdiv [cadd $u [cmul [list [expr {-$loop*$e2}] 0.0] $v2]] [list [expr {$g4*$e1 + $loss}] $w]]
+    }
+    return $v1
+}
+
+proc case_tones_loop {} {
+    set params [read_params model_loop.params]
+    set f [dict get $params f0_hz]
+    set table [tone_table model_loop.params loop +stages=1 +f1=$f +a1=0.1]
+    set linear [cmul {0.1 0.0} [stage_response $params [dict get $params code] $f]]
+    set expected [describing_response $params [dict get $params code] $f 0.1]
+    set problems {}
+    set magnitude [db [expr {[dict get $table fund1]/[cabs $expected]}]]
+    set phase_expected [expr {atan2([lindex $expected 1], [lindex $expected 0])*180.0/$::pi}]
+    set phase_linear [expr {atan2([lindex $linear 1], [lindex $linear 0])*180.0/$::pi}]
+    set phase_error [expr {[dict get $table fund1_phase] - $phase_expected}]
+    set phase_error [expr {$phase_error - 360.0*round($phase_error/360.0)}]
+    if {abs($magnitude) > 0.05} {
+        lappend problems [format "fund1 %.3f dB from the describing function" $magnitude]
+    }
+    if {abs($phase_error) > 0.3} {
+        lappend problems [format "fund1 phase %.2f deg from the describing function" $phase_error]
+    }
+    # the loop cubic must move the phase well beyond the tolerance, or the case sees nothing
+    set shift [expr {$phase_expected - $phase_linear}]
+    if {abs($shift) < 1.5} {
+        lappend problems [format "the loop cubic moves the phase by only %.2f deg" $shift]
+    }
+    return [list $problems [format "phase shift %.2f deg, error %.3f dB and %.3f deg" $shift $magnitude $phase_error]]
 }
 
 proc case_tones_linear {} {
@@ -471,6 +524,7 @@ set cases {
     model_code case_code
     model_tones_linear case_tones_linear
     model_tones_cubic case_tones_cubic
+    model_tones_loop case_tones_loop
     model_pd case_pd
     model_missing_file case_missing_file
     model_missing_key case_missing_key

@@ -1,5 +1,6 @@
 * Set window_start, window_stop, window_tmax and the list window_freqs, then include: it runs the transient and sets
 * window_ok, window_out and window_in (peak amplitude of v(outp,outn) and v(inp,inn) at each listed frequency) and window_idd.
+* window_out_cos, window_out_sin, window_in_cos and window_in_sin hold the two quadratures of each.
 .control
 save outp outn inp inn vdd#branch
 set window_ok = 0
@@ -28,6 +29,10 @@ end
 * ngspice can't index a one-element vector, so list at least two frequencies.
 let window_out = vector(window_count)
 let window_in = vector(window_count)
+let window_out_cos = vector(window_count)
+let window_out_sin = vector(window_count)
+let window_in_cos = vector(window_count)
+let window_in_sin = vector(window_count)
 let window_index = 0
 foreach window_freq $window_freqs
   let window_periods = window_span*$window_freq
@@ -36,8 +41,12 @@ foreach window_freq $window_freqs
     echo "window_partial_period = $window_freq"
   end
   let window_phase = 2*pi*$window_freq*window_time
-  let window_out[window_index] = 2*sqrt(mean(window_diff_out*cos(window_phase))^2 + mean(window_diff_out*sin(window_phase))^2)
-  let window_in[window_index] = 2*sqrt(mean(window_diff_in*cos(window_phase))^2 + mean(window_diff_in*sin(window_phase))^2)
+  let window_out_cos[window_index] = 2*mean(window_diff_out*cos(window_phase))
+  let window_out_sin[window_index] = 2*mean(window_diff_out*sin(window_phase))
+  let window_in_cos[window_index] = 2*mean(window_diff_in*cos(window_phase))
+  let window_in_sin[window_index] = 2*mean(window_diff_in*sin(window_phase))
+  let window_out[window_index] = sqrt(window_out_cos[window_index]^2 + window_out_sin[window_index]^2)
+  let window_in[window_index] = sqrt(window_in_cos[window_index]^2 + window_in_sin[window_index]^2)
   let window_index = window_index + 1
 end
 echo "window_valid = $window_ok"
