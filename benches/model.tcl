@@ -1,6 +1,11 @@
 #!/usr/bin/env tclsh
 
 set root [pwd]
+set mode [lindex $argv 0]
+if {$mode ni {agreement linearity}} {
+    puts stderr "model bench: usage: model.tcl agreement|linearity"
+    exit 1
+}
 source [file join $root benches include fit.tcl]
 
 proc fail {message} {
@@ -88,7 +93,7 @@ proc number {figures key deck} {
 }
 
 # TOP LEVEL
-# The deck carries the filter subcircuit itself, without the includes of spice/ashen.spice,
+# The decks carry the filter subcircuit itself, without the includes of spice/ashen.spice,
 # because the biquad and the bias come from the sign-off netlist.
 set handle [open [file join $root spice ashen.spice]]
 set top_level {}
@@ -100,20 +105,31 @@ foreach line [split [read $handle] \n] {
 close $handle
 set top_level [join $top_level \n]
 
-# FILTER AT ITS TRIMMED CODE
-set deck [string map [list %HEADER% $env(SIGNOFF_HEADER) %NETLIST% $env(SIGNOFF_NETLIST) \
-    %TOP% $top_level %INCLUDE% $include_dir] {ASHEN model bench, filter at its trimmed code
+# A deck of the whole filter: title, the fixture's parameters, then the bench's own lines
+proc filter_deck {name title parameters body} {
+    global env include_dir top_level
+    set template [string map [list %TITLE% $title %PARAMETERS% $parameters %BODY% $body] \
+{ASHEN model bench, %TITLE%
 
 .include %HEADER%
 .include %NETLIST%
-.param amp1=0 f1=1meg td1=0 amp2=0 f2=15meg
+%PARAMETERS%
 .param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
-.param code=5
 .include %INCLUDE%/fixture.spi
 xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen
 %TOP%
 
-.include %INCLUDE%/trim.spi
+%BODY%
+.end
+}]
+    write_file $name.sp [string map [list %HEADER% $env(SIGNOFF_HEADER) %NETLIST% $env(SIGNOFF_NETLIST) \
+        %TOP% $top_level %INCLUDE% $include_dir] $template]
+}
+
+# FILTER AT ITS TRIMMED CODE
+# The AC at codes 0 and 15 is written too, for the agreement at the ends of the array.
+filter_deck filter "filter at its trimmed code" {.param amp1=0 f1=1meg td1=0 amp2=0 f2=15meg
+.param code=5} {.include %INCLUDE%/trim.spi
 .include %INCLUDE%/opcheck.spi
 
 .control
@@ -124,11 +140,16 @@ setplot new
 ac dec 2000 1meg 100meg
 let filter_h = (v(outp) - v(outn))/(v(inp) - v(inn))
 wrdata filter_ac.txt filter_h
-.endc
-.end
-}]
-write_file filter.sp $deck
-file delete filter_ac.txt
+foreach filter_code 0 15
+  alterparam code = $filter_code
+  reset
+  setplot new
+  ac dec 2000 1meg 100meg
+  let filter_h = (v(outp) - v(outn))/(v(inp) - v(inn))
+  wrdata filter_ac_code$filter_code.txt filter_h
+end
+.endc}
+file delete filter_ac.txt filter_ac_code0.txt filter_ac_code15.txt
 set filter [run_deck filter]
 if {[number $filter filter_trim_ok filter.sp] != 1 || [number $filter filter_op_ok filter.sp] != 1} {
     fail "the filter failed its trim search or operating-point check, see filter.log"
@@ -145,17 +166,18 @@ if {[catch {fit::fixed_capacitance $fc_code0 $fc_code15} cfix]} {
 }
 
 # ONE BIQUAD AT THE SAME CODE
-# The tone is on from the start, which leaves the operating point and AC alone. The
-# envelope of one biquad settles in about 0.4 us, and the 0.4 us window then holds whole
-# periods of 15 and 45 MHz. At 400 mVpp the biquad compresses by a tenth of a dB or more,
-# well above the error of the transient. The tone is 400 mVpp, where the biquad compresses by a tenth
-# of a dB or more, well above the error of the transient.
-set deck [string map [list %HEADER% $env(SIGNOFF_HEADER) %NETLIST% $env(SIGNOFF_NETLIST) \
-    %INCLUDE% $include_dir %CODE% $code] {ASHEN model bench, one biquad at code %CODE%
+# Two tones on from the start at 15 MHz, 40 and 400 mVpp, leave the operating point and
+# the AC alone. The envelope of one biquad settles in about 0.4 us, and the 0.4 us window
+# then holds whole periods of 15 and 45 MHz. The change of the complex gain between the two
+# drives carries the cubic of the input cell (magnitude) and of the loop cells (mainly phase).
+set drives {small 0.02 large 0.2}
+foreach {drive amplitude} $drives {
+    set deck [string map [list %HEADER% $env(SIGNOFF_HEADER) %NETLIST% $env(SIGNOFF_NETLIST) \
+        %INCLUDE% $include_dir %CODE% $code %AMPLITUDE% $amplitude] {ASHEN model bench, one biquad at code %CODE%
 
 .include %HEADER%
 .include %NETLIST%
-.param amp1=0.2 f1=15meg td1=0 amp2=0 f2=15meg
+.param amp1=%AMPLITUDE% f1=15meg td1=0 amp2=0 f2=15meg
 .param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
 .param code=%CODE%
 .include %INCLUDE%/fixture.spi
@@ -189,97 +211,119 @@ set window_freqs = ( 15e6 45e6 )
 
 .control
 echo "biquad_window_ok = $window_ok"
-let biquad_in = window_in[0]
-let biquad_fundamental = window_out[0]
+foreach biquad_part window_in window_out window_in_cos window_in_sin window_out_cos window_out_sin
+  let biquad_value = $biquad_part[0]
+  echo "biquad_$biquad_part = $&biquad_value"
+end
 let biquad_third = window_out[1]
-echo "biquad_in = $&biquad_in"
-echo "biquad_fundamental = $&biquad_fundamental"
 echo "biquad_third = $&biquad_third"
 .endc
 .end
 }]
-write_file biquad.sp $deck
-file delete biquad_ac.txt
-set biquad [run_deck biquad]
-if {[number $biquad biquad_op_ok biquad.sp] != 1} {
-    fail "the biquad failed its operating-point check, see biquad.log"
+    write_file biquad_$drive.sp $deck
+    file delete biquad_ac.txt
+    set biquad($drive) [run_deck biquad_$drive]
+    foreach key {biquad_op_ok biquad_window_ok} {
+        if {[number $biquad($drive) $key biquad_$drive.sp] != 1} {
+            fail "biquad_$drive.sp failed its $key check, see biquad_$drive.log"
+        }
+    }
+    set input_peak($drive) [number $biquad($drive) biquad_window_in biquad_$drive.sp]
+    if {abs($input_peak($drive)/$amplitude - 1) > 0.02} {
+        fail "the biquad was driven at $input_peak($drive) V peak, not $amplitude V"
+    }
+    set parts {}
+    foreach part {window_out_cos window_out_sin window_in_cos window_in_sin} {
+        lappend parts [number $biquad($drive) biquad_$part biquad_$drive.sp]
+    }
+    set gain($drive) [fit::complex_gain {*}$parts]
 }
-if {[number $biquad biquad_window_ok biquad.sp] != 1} {
-    fail "the biquad transient did not give a whole-period window, see biquad.log"
-}
-set vcm [number $biquad biquad_vcm biquad.sp]
-set input_peak [number $biquad biquad_in biquad.sp]
-set fundamental [number $biquad biquad_fundamental biquad.sp]
-set third [number $biquad biquad_third biquad.sp]
-if {abs($input_peak/0.2 - 1) > 0.02} {
-    fail "the biquad was driven at $input_peak V peak, not 200 mV"
-}
+set vcm [number $biquad(large) biquad_vcm biquad_large.sp]
+set fundamental [number $biquad(large) biquad_window_out biquad_large.sp]
+set third [number $biquad(large) biquad_third biquad_large.sp]
+lassign [fit::gain_change $gain(large) $gain(small)] change_db change_deg
 
-# FIT
+# LINEAR FIT
 if {[catch {
     set biquad_rows [fit::read_complex_table biquad_ac.txt]
     set fitted [fit::biquad $biquad_rows]
 } message]} {
     fail "biquad fit: $message"
 }
-set gain_15mhz ""
-foreach row $biquad_rows next [lrange $biquad_rows 1 end] {
-    if {$next ne "" && [lindex $row 0] <= 15e6 && 15e6 <= [lindex $next 0]} {
-        set low [expr {hypot([lindex $row 1], [lindex $row 2])}]
-        set high [expr {hypot([lindex $next 1], [lindex $next 2])}]
-        set gain_15mhz [fit::interpolate [lindex $row 0] $low [lindex $next 0] $high 15e6]
-    }
-}
-if {$gain_15mhz eq ""} {
-    fail "biquad table does not cover 15 MHz"
-}
-set gain_ratio [expr {$fundamental/($gain_15mhz*$input_peak)}]
-set compression [expr {-20*log10($gain_ratio)}]
-if {[catch {fit::third_order $input_peak $gain_ratio} a3]} {
-    fail $a3
+if {[catch {fit::unit_ratio [file join $root spice ashen_biquad.spice] g4 g1} g4_ratio]} {
+    fail $g4_ratio
 }
 
-# PARAMETERS
-set parameters [dict merge $fitted [dict create corner $corner code $code cfix $cfix a3 $a3 vcm $vcm]]
+# MODEL BUILD
+set parameters [dict merge $fitted [dict create corner $corner code $code cfix $cfix a3 0 vcm $vcm \
+    a3_loop 0 g4_ratio $g4_ratio]]
+file delete model.vvp
+if {[catch {exec iverilog -g2012 -o model.vvp {*}$model_sources 2>@1} message]} {
+    fail "iverilog: $message"
+}
+
+# Runs the model with the parameters and plusargs given and returns its table as a dict
+# of name to {amplitude phase}, or of frequency to gain for a sweep
+proc model_run {name parameters args} {
+    if {[catch {fit::write_parameters $name.params $parameters} message]} {
+        fail $message
+    }
+    file delete $name.txt
+    if {[catch {exec vvp -n model.vvp +params=$name.params +out=$name.txt {*}$args >$name.log 2>@1} message]} {
+        fail "the model run $name failed ($message), see $name.log"
+    }
+    set handle [open $name.log]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^\s*(ERROR|FATAL|VVP error)\M.*$} $text line]} {
+        fail "model run $name: $line"
+    }
+}
+
+proc model_tones {name parameters args} {
+    model_run $name $parameters +mode=tones {*}$args
+    set table [dict create]
+    set handle [open $name.txt]
+    foreach line [split [string trim [read $handle]] \n] {
+        if {[llength $line] != 4 || ![fit::is_number [lindex $line 2]] || ![fit::is_number [lindex $line 3]]} {
+            close $handle
+            fail "model run $name: unparsed line '$line'"
+        }
+        dict set table [lindex $line 0] [lrange $line 2 3]
+    }
+    close $handle
+    return $table
+}
+
+# CUBIC FIT
+# a3 of the input cell and a3_loop of the loop cells are found so that one model stage
+# changes its complex gain between the two drives as the extracted biquad does.
+proc stage_change {parameters amplitudes point} {
+    set parameters [dict merge $parameters [dict create a3 [lindex $point 0] a3_loop [lindex $point 1]]]
+    set result {}
+    foreach drive {small large} {
+        set table [model_tones cubic_$drive $parameters +stages=1 +f1=15e6 +a1=[dict get $amplitudes $drive] \
+            +tsettle=2e-6 +tmeas=1e-6]
+        lassign [dict get $table fund1] level phase
+        set stage($drive) [list [expr {$level/[dict get $amplitudes $drive]*cos($phase*$fit::pi/180)}] \
+            [expr {$level/[dict get $amplitudes $drive]*sin($phase*$fit::pi/180)}]]
+    }
+    return [fit::gain_change $stage(large) $stage(small)]
+}
+set amplitudes [dict create small $input_peak(small) large $input_peak(large)]
+if {[catch {
+    fit::newton2 [list stage_change $parameters $amplitudes] [list $change_db $change_deg] {0 0} {0.1 0.1} {0.002 0.02}
+} cubic]} {
+    fail "cubic fit: $cubic"
+}
+lassign $cubic a3 a3_loop
+dict set parameters a3 $a3
+dict set parameters a3_loop $a3_loop
 if {[catch {fit::write_parameters params.txt $parameters} message]} {
     fail $message
 }
 
-# MODEL
-file delete model.vvp model_ac.txt
-if {[catch {exec iverilog -g2012 -o model.vvp {*}$model_sources 2>@1} message]} {
-    fail "iverilog: $message"
-}
-if {[catch {
-    exec vvp -n model.vvp +params=params.txt +mode=sweep +fstart=1e6 +fstop=100e6 +ppd=200 \
-        +amp=1e-3 +out=model_ac.txt >model.log 2>@1
-} message]} {
-    fail "the model run failed ($message), see model.log"
-}
-set handle [open model.log]
-set text [read $handle]
-close $handle
-if {[regexp -line {^\s*(ERROR|FATAL|VVP error)\M.*$} $text line]} {
-    fail "model run: $line"
-}
-
-# COMPARISON
-if {[catch {
-    set model_rows [fit::read_gain_table model_ac.txt]
-    if {[llength $model_rows] < 400} {
-        error "model_ac.txt holds [llength $model_rows] rows, too few for 1 to 100 MHz at 200 a decade"
-    }
-    set model_band [fit::band $model_rows]
-    set filter_band [fit::band [fit::gain_db_rows [fit::read_complex_table filter_ac.txt]]]
-} message]} {
-    fail $message
-}
-set model_fc [dict get $model_band fc]
-set filter_fc [dict get $filter_band fc]
-set model_centre [dict get $model_band centre_db]
-set filter_centre [dict get $filter_band centre_db]
-
-# FIGURES
+# FIGURES OF THE FIT
 figure trim_code $code 0
 figure cfix $cfix
 figure fit_f0_mhz [expr {[dict get $fitted f0_hz]/1e6}] 4
@@ -287,14 +331,91 @@ figure fit_q [dict get $fitted q] 4
 figure fit_gain_db [expr {20*log10(abs([dict get $fitted gain]))}]
 figure fit_gain_sign [expr {[dict get $fitted gain] < 0 ? -1 : 1}] 0
 figure fit_fz_mhz [expr {[dict get $fitted fz_hz]/1e6}] 4
-figure fit_a3 $a3 4
 figure fit_residual_db [dict get $fitted residual_db] 4
+figure fit_g4_ratio $g4_ratio 4
+figure fit_a3 $a3 4
+figure fit_a3_loop $a3_loop 4
+figure biquad_gain_change_db $change_db 4
+figure biquad_phase_change_deg $change_deg 4
 figure biquad_hd3_dbc [expr {20*log10($third/$fundamental)}] 2
-figure biquad_compression_db $compression 4
 figure biquad_vcm $vcm 4
-figure model_fc_mhz [expr {$model_fc/1e6}] 4
-figure filter_fc_mhz [expr {$filter_fc/1e6}] 4
-figure model_centre_gain_db $model_centre
-figure filter_centre_gain_db $filter_centre
-figure gain_error_db [expr {abs($model_centre - $filter_centre)}]
-figure fc_error_pct [expr {100*abs($model_fc - $filter_fc)/$filter_fc}]
+
+if {$mode eq "agreement"} {
+
+    # FC AND CENTRE GAIN
+    # At the trimmed code, then at both ends of the array, each against the filter's AC
+    # at the same code.
+    foreach {tag table model_code} [list trimmed filter_ac.txt $code code0 filter_ac_code0.txt 0 \
+        code15 filter_ac_code15.txt 15] {
+        model_run sweep_$tag $parameters +mode=sweep +code=$model_code +fstart=1e6 +fstop=100e6 +ppd=200 +amp=1e-3
+        if {[catch {
+            set model_rows [fit::read_gain_table sweep_$tag.txt]
+            if {[llength $model_rows] < 400} {
+                error "sweep_$tag.txt holds [llength $model_rows] rows, too few for 1 to 100 MHz at 200 a decade"
+            }
+            set model_band [fit::band $model_rows]
+            set filter_band [fit::band [fit::gain_db_rows [fit::read_complex_table $table]]]
+        } message]} {
+            fail $message
+        }
+        set model_fc [dict get $model_band fc]
+        set filter_fc [dict get $filter_band fc]
+        set model_centre [dict get $model_band centre_db]
+        set filter_centre [dict get $filter_band centre_db]
+        if {$tag eq "trimmed"} {
+            figure model_fc_mhz [expr {$model_fc/1e6}] 4
+            figure filter_fc_mhz [expr {$filter_fc/1e6}] 4
+            figure model_centre_gain_db $model_centre
+            figure filter_centre_gain_db $filter_centre
+            figure gain_error_db [expr {abs($model_centre - $filter_centre)}]
+            figure fc_error_pct [expr {100*abs($model_fc - $filter_fc)/$filter_fc}]
+        } else {
+            figure filter_fc_mhz_$tag [expr {$filter_fc/1e6}] 4
+            figure gain_error_db_$tag [expr {abs($model_centre - $filter_centre)}]
+            figure fc_error_pct_$tag [expr {100*abs($model_fc - $filter_fc)/$filter_fc}]
+        }
+    }
+
+} else {
+
+    # IN-BAND INTERMODULATION
+    # The filter runs the intermodulation measure of its own bench at the trimmed code, and
+    # the model gets the same tones at the pins, without refitting.
+    set fixed_code ".control\nset trim_ok = 1\nset trim_code = $code\n.endc"
+    filter_deck intermod "in-band intermodulation at code $code" ".param amp1=0.025 f1=14.5meg td1=0 amp2=0.025 f2=15.5meg
+.param code=$code" "$fixed_code\n.include %INCLUDE%/opcheck.spi\n.include %INCLUDE%/intermod.spi"
+    set intermod [run_deck intermod]
+    set filter_im3 [number $intermod im3_inband_dbc intermod.sp]
+    if {$filter_im3 >= 0} {
+        fail "the filter gave no in-band intermodulation figure, see intermod.log"
+    }
+    set tone [expr {[number $intermod intermod_tone_mv intermod.sp]/1e3}]
+    set table [model_tones model_intermod $parameters +f1=14.5e6 +a1=$tone +f2=15.5e6 +a2=$tone \
+        +tsettle=3e-6 +tmeas=2e-6]
+    set low [expr {20*log10([lindex [dict get $table im3_low] 0]/[lindex [dict get $table fund1] 0])}]
+    set high [expr {20*log10([lindex [dict get $table im3_high] 0]/[lindex [dict get $table fund2] 0])}]
+    set model_im3 [expr {max($low, $high)}]
+    figure filter_im3_dbc $filter_im3 2
+    figure model_im3_low_dbc $low 2
+    figure model_im3_high_dbc $high 2
+    figure model_im3_dbc $model_im3 2
+    figure model_im3_error_db [expr {abs($model_im3 - $filter_im3)}] 2
+
+    # DESENSITISATION
+    filter_deck desense "desensitisation at code $code" ".param amp1=0.01 f1=15meg td1=0 amp2=0.15 f2=1meg
+.param code=$code" "$fixed_code\n.include %INCLUDE%/opcheck.spi\n.include %INCLUDE%/desense.spi"
+    set desense [run_deck desense]
+    set filter_desense [number $desense desense_db desense.sp]
+    if {$filter_desense == 99} {
+        fail "the filter gave no desensitisation figure, see desense.log"
+    }
+    set wanted [expr {[number $desense desense_wanted_mvpp desense.sp]/2e3}]
+    set blocker [expr {[number $desense desense_blocker_mvpp desense.sp]/2e3}]
+    set with [model_tones model_blocked $parameters +f1=15e6 +a1=$wanted +f2=1e6 +a2=$blocker \
+        +tsettle=3e-6 +tmeas=2e-6]
+    set without [model_tones model_clear $parameters +f1=15e6 +a1=$wanted +tsettle=3e-6 +tmeas=2e-6]
+    set model_desense [expr {20*log10([lindex [dict get $without fund1] 0]/[lindex [dict get $with fund1] 0])}]
+    figure filter_desense_db $filter_desense 2
+    figure model_desense_db $model_desense 2
+    figure model_desense_error_db [expr {abs($model_desense - $filter_desense)}] 2
+}

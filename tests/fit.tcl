@@ -104,15 +104,64 @@ if {![catch {fit::biquad $rows} fitted]} {
 }
 report fit_residual_bound $problems
 
-# THIRD-ORDER COEFFICIENT
-# Large-signal gain made from a known a3 at 400 mVpp, for either sign.
-foreach a3 {-0.8 0.3} {
-    set drive 0.2
-    set problems {}
-    set recovered [fit::third_order $drive [expr {1 + 0.75*$a3*$drive*$drive}]]
-    lappend problems {*}[near a3 $recovered $a3 1e-9]
-    report fit_a3_[expr {$a3 < 0 ? "compressive" : "expansive"}] $problems
+# COMPLEX GAIN AND ITS CHANGE
+# x = c cos + s sin: an output of cos against an input of 2 sin leads by 90 degrees at
+# half the amplitude. The change between two gains is read in both orders.
+set problems {}
+lassign [fit::complex_gain 1 0 0 2] re im
+lappend problems {*}[near re $re 0 1e-12] {*}[near im $im 0.5 1e-12]
+lassign [fit::gain_change {0 2} {1 0}] change_db change_deg
+lappend problems {*}[near change_db $change_db [expr {20*log10(2)}] 1e-12] {*}[near change_deg $change_deg 90 1e-12]
+lassign [fit::gain_change {1 0} {0 2}] change_db change_deg
+lappend problems {*}[near change_db $change_db [expr {-20*log10(2)}] 1e-12] {*}[near change_deg $change_deg -90 1e-12]
+if {![catch {fit::complex_gain 1 0 0 0}]} {
+    lappend problems "a gain without a drive was accepted"
 }
+report fit_complex_gain $problems
+
+# NEWTON SOLVER
+# A mildly nonlinear pair with a known root, and a map that has no inverse.
+proc known_pair {point} {
+    lassign $point x y
+    return [list [expr {$x + 2*$y + 0.1*$x*$x}] [expr {3*$x - $y + 0.05*$y*$y*$y}]]
+}
+set problems {}
+set root_point {-0.7 1.3}
+if {[catch {fit::newton2 known_pair [known_pair $root_point] {0 0} {1e-6 1e-6} {1e-12 1e-12}} found]} {
+    lappend problems "solver failed: $found"
+} else {
+    lappend problems {*}[near x [lindex $found 0] -0.7 1e-6] {*}[near y [lindex $found 1] 1.3 1e-6]
+}
+proc flat_pair {point} {
+    lassign $point x y
+    return [list [expr {$x + $y}] [expr {2*($x + $y)}]]
+}
+if {![catch {fit::newton2 flat_pair {1 3} {0 0} {1e-3 1e-3} {1e-9 1e-9}}]} {
+    lappend problems "a singular map was solved"
+}
+report fit_newton $problems
+
+# UNIT COUNTS
+set problems {}
+if {[catch {fit::unit_ratio [file join $case_dir fit_units.spice] g4 g1} ratio]} {
+    lappend problems "count failed: $ratio"
+} else {
+    lappend problems {*}[near ratio $ratio 0.75 1e-12]
+}
+if {[catch {fit::unit_ratio [file join $case_dir fit_units.spice] g1 g4} ratio]} {
+    lappend problems "count failed: $ratio"
+} else {
+    lappend problems {*}[near ratio $ratio [expr {4/3.0}] 1e-12]
+}
+if {![catch {fit::unit_ratio [file join $case_dir fit_units.spice] g5 g1}]} {
+    lappend problems "a group with no units was counted"
+}
+if {![catch {fit::unit_ratio [file join $scratch no_such_netlist.spice] g4 g1} message]} {
+    lappend problems "a missing netlist was counted"
+} elseif {![string match "no netlist *" $message]} {
+    lappend problems "unclear error: $message"
+}
+report fit_unit_ratio $problems
 
 # FIXED CAPACITANCE
 # fc proportional to 1/(cfix + code) with cfix = 7.1 LSB
@@ -184,7 +233,7 @@ refused fit_missing_table fit::read_gain_table [file join $scratch no_such_table
 # PARAMETER FILE
 set path [file join $scratch params.txt]
 fit::write_parameters $path [dict create corner tt code 5 cfix 7.105 f0_hz 14.91e6 q 1.225 \
-    gain -1.107 fz_hz 0.43e6 a3 -2.5 vcm 0.893 residual_db 0.01]
+    gain -1.107 fz_hz 0.43e6 a3 -2.5 vcm 0.893 a3_loop -0.6 g4_ratio 0.8333 residual_db 0.01]
 set handle [open $path]
 set lines {}
 foreach line [split [read $handle] \n] {
@@ -193,7 +242,7 @@ foreach line [split [read $handle] \n] {
     }
 }
 close $handle
-set expected {{corner tt} {code 5} {cfix 7.105} {f0_hz 14910000} {q 1.225} {gain -1.107} {fz_hz 430000} {a3 -2.5} {vcm 0.893}}
+set expected {{corner tt} {code 5} {cfix 7.105} {f0_hz 14910000} {q 1.225} {gain -1.107} {fz_hz 430000} {a3 -2.5} {vcm 0.893} {a3_loop -0.6} {g4_ratio 0.8333}}
 set problems {}
 if {$lines ne $expected} {
     lappend problems "wrote {$lines}"

@@ -338,11 +338,78 @@ proc fit::biquad {rows {iterations 4}} {
 # over the small-signal gain. One cubic does not give both the cell's compression and its
 # third harmonic at 45 MHz, so a3 is taken from compression, the in-band effect that the
 # model is run for.
-proc fit::third_order {input_peak gain_ratio} {
-    if {$input_peak <= 0 || $gain_ratio <= 0} {
-        error "third-order coefficient needs a drive and a positive gain ratio"
+# Complex gain, out over in, from the cosine and sine parts of each (x = c cos + s sin)
+proc fit::complex_gain {out_cos out_sin in_cos in_sin} {
+    set norm [expr {double($in_cos)*$in_cos + double($in_sin)*$in_sin}]
+    if {$norm <= 0} {
+        error "complex gain needs a drive"
     }
-    return [expr {4.0*($gain_ratio - 1.0)/(3.0*$input_peak*$input_peak)}]
+    # phasors c - j s, divided
+    set re [expr {($out_cos*$in_cos + $out_sin*$in_sin)/$norm}]
+    set im [expr {($out_cos*$in_sin - $out_sin*$in_cos)/$norm}]
+    return [list $re $im]
+}
+
+# Change of a complex gain from a small to a large drive, in dB and degrees
+proc fit::gain_change {large small} {
+    lassign $large lr li
+    lassign $small sr si
+    if {hypot($sr, $si) <= 0 || hypot($lr, $li) <= 0} {
+        error "gain change needs two non-zero gains"
+    }
+    set phase [expr {(atan2($li, $lr) - atan2($si, $sr))*180.0/$fit::pi}]
+    set phase [expr {$phase - 360.0*round($phase/360.0)}]
+    return [list [expr {20.0*log10(hypot($lr, $li)/hypot($sr, $si))}] $phase]
+}
+
+# Solves command(x) = target for two unknowns by Newton's method with a forward-difference
+# Jacobian. command takes {x1 x2} and returns {y1 y2}; steps are the differences and
+# tolerances the accepted residuals, a component each.
+proc fit::newton2 {command target start steps tolerances {iterations 8}} {
+    set x $start
+    for {set pass 0} {$pass < $iterations} {incr pass} {
+        set y [{*}$command $x]
+        set residual [lmap value $y goal $target {expr {$value - $goal}}]
+        if {abs([lindex $residual 0]) <= [lindex $tolerances 0] && abs([lindex $residual 1]) <= [lindex $tolerances 1]} {
+            return $x
+        }
+        set jacobian {}
+        foreach index {0 1} {
+            set moved $x
+            lset moved $index [expr {[lindex $x $index] + [lindex $steps $index]}]
+            set shifted [{*}$command $moved]
+            lappend jacobian [lmap value $shifted base $y {expr {($value - $base)/[lindex $steps $index]}}]
+        }
+        # jacobian holds columns
+        lassign [lindex $jacobian 0] j11 j21
+        lassign [lindex $jacobian 1] j12 j22
+        set det [expr {$j11*$j22 - $j12*$j21}]
+        if {$det == 0} {
+            error "Newton step with a singular Jacobian at {$x}"
+        }
+        lassign $residual r1 r2
+        set x [list [expr {[lindex $x 0] - ($j22*$r1 - $j12*$r2)/$det}] \
+            [expr {[lindex $x 1] - ($j11*$r2 - $j21*$r1)/$det}]]
+    }
+    error "no solution within $iterations Newton steps, residual {$residual} at {$x}"
+}
+
+# Transconductor units of two groups in a biquad subcircuit, from the instance names
+# (xg1a, xg1b ... against xg4a ...) and the cell they instantiate
+proc fit::unit_ratio {path numerator denominator} {
+    if {![file exists $path]} {
+        error "no netlist $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    foreach group [list $numerator $denominator] {
+        set count($group) [llength [regexp -all -inline -line "^\\s*x${group}\\w*\\s.*\\mashen_transconductor\\s*$" $text]]
+        if {$count($group) == 0} {
+            error "no units of $group in $path"
+        }
+    }
+    return [expr {double($count($numerator))/$count($denominator)}]
 }
 
 # Fixed capacitance of an integrator node in LSB units, from fc proportional to 1/(cfix + code)
@@ -356,7 +423,7 @@ proc fit::fixed_capacitance {fc_code0 fc_code15} {
 # PARAMETER FILE
 proc fit::write_parameters {path parameters} {
     set lines {}
-    foreach key {corner code cfix f0_hz q gain fz_hz a3 vcm} {
+    foreach key {corner code cfix f0_hz q gain fz_hz a3 vcm a3_loop g4_ratio} {
         if {![dict exists $parameters $key]} {
             error "parameter $key is missing"
         }
