@@ -14,13 +14,14 @@ bg3 vss out i = -{gmc}*v(v2,vss)/(1 + {standin_step}*(v(d0)+2*v(d1)+4*v(d2)+8*v(
 bg2 vss v2 i = {gmc}*v(out,vss)/(1 + {standin_step}*(v(d0)+2*v(d1)+4*v(d2)+8*v(d3))/v(vdd))
 .ends
 
-.subckt ashen vdd vss inp inn outp outn iref pd d0 d1 d2 d3
+.subckt ashen vdd vss inp inn outp outn iref pd d0 d1 d2 d3 params: standin_incubic=0
 xbias vdd vss iref standin_bias
 
-* INPUT WITH A KNOWN NOISE
+* INPUT WITH A KNOWN NOISE AND CUBIC TERM
 * rnoise carries no current, so it adds exactly 4kT*standin_rnoise to the differential input.
+* The input cubic acts ahead of the filter, where blockers are still whole.
 rnoise nz vss {standin_rnoise}
-bin vin vss v = v(inp,inn) + v(nz,vss)
+bin vin vss v = v(inp,inn) + {standin_incubic}*v(inp,inn)**3 + v(nz,vss)
 
 * CASCADE
 xbq1 vin v1 vdd vss d0 d1 d2 d3 standin_biquad

@@ -1,0 +1,15 @@
+ASHEN in-band third-order intermodulation at the trimmed code
+
+* The fixture drives amp1 and amp2 as peak differential amplitudes, so 25 mV gives 50 mVpp.
+.param tone=0.025
+.param amp1={tone} f1=14.5meg td1=0 amp2={tone} f2=15.5meg
+.param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
+.param code=5
+.include include/fixture.spi
+xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen
+.include ../spice/ashen.spice
+
+.include include/trim.spi
+.include include/opcheck.spi
+.include include/intermod.spi
+.end

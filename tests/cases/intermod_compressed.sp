@@ -1,0 +1,17 @@
+Stand-in output compressed by about 1.8 dB, outside the 1 dB guard
+* expect intermod_deviation_low_db -2.2 -1.4
+* expect im3_inband_dbc 0 0
+.param vdd=1.8
+.param standin_f0=27.75e6 standin_step=0.17 standin_offset=0 standin_ratio=72 standin_rnoise=1
+.param standin_cm=0 standin_cubic=-120 standin_gain=1 standin_badcode=-1
+.param amp1=0.025 f1=14.5meg td1=0 amp2=0.025 f2=15.5meg
+.param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
+.param code=5
+.include ../../benches/include/fixture.spi
+xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen standin_incubic=0
+.include standin.spi
+
+.include ../../benches/include/trim.spi
+.include ../../benches/include/opcheck.spi
+.include ../../benches/include/intermod.spi
+.end
