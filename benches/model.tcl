@@ -128,8 +128,7 @@ xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen
 
 # FILTER AT ITS TRIMMED CODE
 # The AC at codes 0 and 15 is written too, for the agreement at the ends of the array.
-filter_deck filter "filter at its trimmed code" {.param amp1=0 f1=1meg td1=0 amp2=0 f2=15meg
-.param code=5} {.include %INCLUDE%/trim.spi
+set filter_body {.include %INCLUDE%/trim.spi
 .include %INCLUDE%/opcheck.spi
 
 .control
@@ -140,15 +139,26 @@ setplot new
 ac dec 2000 1meg 100meg
 let filter_h = (v(outp) - v(outn))/(v(inp) - v(inn))
 wrdata filter_ac.txt filter_h
-foreach filter_code 0 15
-  alterparam code = $filter_code
-  reset
-  setplot new
-  ac dec 2000 1meg 100meg
-  let filter_h = (v(outp) - v(outn))/(v(inp) - v(inn))
-  wrdata filter_ac_code$filter_code.txt filter_h
-end
 .endc}
+if {$mode eq "agreement"} {
+    append filter_body {
+.control
+alterparam code = 0
+reset
+setplot new
+ac dec 2000 1meg 100meg
+let filter_h = (v(outp) - v(outn))/(v(inp) - v(inn))
+wrdata filter_ac_code0.txt filter_h
+alterparam code = 15
+reset
+setplot new
+ac dec 2000 1meg 100meg
+let filter_h = (v(outp) - v(outn))/(v(inp) - v(inn))
+wrdata filter_ac_code15.txt filter_h
+.endc}
+}
+filter_deck filter "filter at its trimmed code" {.param amp1=0 f1=1meg td1=0 amp2=0 f2=15meg
+.param code=5} $filter_body
 file delete filter_ac.txt filter_ac_code0.txt filter_ac_code15.txt
 set filter [run_deck filter]
 if {[number $filter filter_trim_ok filter.sp] != 1 || [number $filter filter_op_ok filter.sp] != 1} {
@@ -211,10 +221,18 @@ set window_freqs = ( 15e6 45e6 )
 
 .control
 echo "biquad_window_ok = $window_ok"
-foreach biquad_part window_in window_out window_in_cos window_in_sin window_out_cos window_out_sin
-  let biquad_value = $biquad_part[0]
-  echo "biquad_$biquad_part = $&biquad_value"
-end
+let biquad_in = window_in[0]
+let biquad_out = window_out[0]
+let biquad_in_cos = window_in_cos[0]
+let biquad_in_sin = window_in_sin[0]
+let biquad_out_cos = window_out_cos[0]
+let biquad_out_sin = window_out_sin[0]
+echo "biquad_window_in = $&biquad_in"
+echo "biquad_window_out = $&biquad_out"
+echo "biquad_window_in_cos = $&biquad_in_cos"
+echo "biquad_window_in_sin = $&biquad_in_sin"
+echo "biquad_window_out_cos = $&biquad_out_cos"
+echo "biquad_window_out_sin = $&biquad_out_sin"
 let biquad_third = window_out[1]
 echo "biquad_third = $&biquad_third"
 .endc
@@ -344,10 +362,12 @@ if {$mode eq "agreement"} {
 
     # FC AND CENTRE GAIN
     # At the trimmed code, then at both ends of the array, each against the filter's AC
-    # at the same code.
+    # at the same code. The sweep runs at 1 mV, where the cubics move nothing, so they are
+    # left out to spare the model's iterations.
+    set small_signal [dict merge $parameters [dict create a3 0 a3_loop 0]]
     foreach {tag table model_code} [list trimmed filter_ac.txt $code code0 filter_ac_code0.txt 0 \
         code15 filter_ac_code15.txt 15] {
-        model_run sweep_$tag $parameters +mode=sweep +code=$model_code +fstart=1e6 +fstop=100e6 +ppd=200 +amp=1e-3
+        model_run sweep_$tag $small_signal +mode=sweep +code=$model_code +fstart=1e6 +fstop=100e6 +ppd=200 +amp=1e-3
         if {[catch {
             set model_rows [fit::read_gain_table sweep_$tag.txt]
             if {[llength $model_rows] < 400} {

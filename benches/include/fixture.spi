@@ -2,12 +2,17 @@
 * Each deck sets, before including this file:
 *   amp1 f1 td1 amp2 f2   differential tone amplitudes (V peak), frequencies and start
 *   pd0 pd1 pd2 tpd1 tpd2 PD level (0 or 1) before tpd1, to tpd2, and after
+*   iref_gated            optional, 1 to cut IREF with PD
 *   code                  tuning word 0 to 15
 
 * SUPPLIES
+* With iref_gated at 1 the reference follows PD, off while PD is high, as a system that
+* gates its bias generator would drive it.
+.param iref_gated=0
+.param iref0={10u*(1 - iref_gated*pd0)} iref1={10u*(1 - iref_gated*pd1)} iref2={10u*(1 - iref_gated*pd2)}
 vdd vdd 0 {vdd}
 vrefsup vrefsup 0 {vdd}
-iref vrefsup iref 10u
+iref vrefsup iref pwl(0 {iref0} {tpd1} {iref0} {tpd1+1n} {iref1} {tpd2} {iref1} {tpd2+1n} {iref2})
 
 * TUNING WORD AND POWER-DOWN, 1 ns edges
 .param d0bit = {code - 2*floor(code/2)}
