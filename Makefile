@@ -128,3 +128,23 @@ check: test lvs-netlists layout
 
 clean:
 	rm -rf $(BUILD)
+
+# silicon view of the drawn biquad: Magic's netlist less the met4-over-met3 coupling
+# inside each MIM footprint; signoff/ashen_silicon.toml simulates it
+SILICON_VIEW := $(BUILD)/silicon/ashen_biquad.spice
+.PHONY: silicon-view test-silicon-view
+silicon-view: $(SILICON_VIEW)
+
+$(BUILD)/extracted/ashen_biquad.spice: $(BUILD)/layout/ashen_biquad.gds $(LVS_NETLISTS) signoff/ashen_biquad.toml
+	signoff extract signoff/ashen_biquad.toml ashen_biquad
+
+$(SILICON_VIEW): $(BUILD)/extracted/ashen_biquad.spice $(BUILD)/layout/ashen_biquad.gds layout/silicon_view.tcl
+	@mkdir -p $(BUILD)/silicon
+	tclsh layout/silicon_view.tcl $(BUILD)/layout/ashen_biquad.gds ashen_biquad $< $@
+
+test-silicon-view:
+	@command -v magic >/dev/null || { echo "error: magic not found on PATH" >&2; exit 1; }
+	tclsh tests/silicon_view.tcl
+
+test: test-silicon-view
+check: silicon-view
