@@ -47,7 +47,10 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 .PHONY: layout
 layout: $(BUILD)/layout/ashen_biquad.gds
 
-$(BUILD)/layout/ashen_biquad.gds: $(wildcard layout/*.tcl)
+# the view and netlist scripts draw nothing
+LAYOUT_SCRIPTS := $(filter-out layout/silicon_view.tcl layout/lvs_netlist.tcl,$(wildcard layout/*.tcl))
+
+$(BUILD)/layout/ashen_biquad.gds: $(LAYOUT_SCRIPTS)
 	@command -v magic >/dev/null || { echo "error: magic not found on PATH" >&2; exit 1; }
 	ASHEN_CELL=ashen_biquad magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl
 
