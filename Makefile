@@ -59,20 +59,27 @@ response: $(SIGNOFF_INPUTS)
 	signoff sim signoff/ashen.toml response --corner tt
 
 # crossings of the ranges, outside CI: each block's shortest bench at the six corners of
-# benches/crossings.toml, fc against supply at tt, the stages' w0 over 20 mismatch
-# samples and a 1 ms supply ramp
+# benches/crossings.toml, the response on the silicon view at the same corners, fc against
+# supply and temperature at tt, the stages' w0 over 20 mismatch samples, a 1 ms supply
+# ramp and a wake-up with IREF gated by PD
 CROSSING_CORNERS := ss_cold_high_supply,ff_hot_low_supply,tt_low_supply,tt_high_supply,ss_cold_low_passives,ff_hot_high_passives
 CROSSING_BENCHES := response bias_loop cm_loop startup powerdown
 
-crossings: $(SIGNOFF_INPUTS)
+crossings: $(SIGNOFF_INPUTS) silicon-view
 	@mkdir -p $(BUILD)/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench"; \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 4 \
 	    2>&1 | tee $(BUILD)/crossings/$$bench.log; \
 	done
+	signoff sim benches/crossings_silicon.toml response --corner $(CROSSING_CORNERS) --samples 0 -j 4 \
+	  2>&1 | tee $(BUILD)/crossings/response_silicon.log
 	signoff sim signoff/ashen.toml response --corner tt --samples 0 --at vdd=1.62,1.8,1.98 -j 3 \
 	  2>&1 | tee $(BUILD)/crossings/response_supply.log
+	signoff sim signoff/ashen.toml response --corner tt --samples 0 --at temp=-40,27,85 -j 3 \
+	  2>&1 | tee $(BUILD)/crossings/response_temperature.log
+	signoff sim benches/crossings.toml wakeup_gated --corner tt --samples 0 --at temp=85 \
+	  2>&1 | tee $(BUILD)/crossings/wakeup_gated.log
 	signoff sim signoff/ashen.toml response --corner tt --samples 20 -j 4 \
 	  2>&1 | tee $(BUILD)/crossings/response_mismatch.log
 	signoff sim signoff/ashen.toml startup --corner tt --samples 0 --at tramp=1m \
