@@ -7,8 +7,8 @@ set biquad(g4_units) 5     ;# V1 to V1, crossed, damping
 # FLOORPLAN
 set biquad(array_gap) 6.0  ;# between the two arrays, holds the VSS strap
 set biquad(row_gap) 4.0    ;# from the arrays up to the transistor row
-set biquad(bus_width) 0.6
-set biquad(buses) {VPARK PDBI V2P V2N PDI V1P V1N VP INP INN}   ;# bottom to top, static lines between the signal pairs
+set biquad(bus_width) 0.5
+set biquad(buses) {VPARK PDBI PDI VSS V2P V2N VSS V1P V1N VSS INP INN VSS VP}   ;# bottom to top
 
 source [file join [file dirname [info script]] ashen_transconductor.tcl]
 source [file join [file dirname [info script]] ashen_hold.tcl]
@@ -70,11 +70,19 @@ proc draw_ashen_biquad {} {
     }
 
     # ROW
+    # A dummy unit at each end of the row, the right one between the last unit and
+    # the hold cell, so that every unit has a unit on both sides.
     set unit_width [dict get $unit width]
     set row_height [dict get $unit height]
     set row_y [apply $snap [expr {$array_height + $row_gap}]]
     set row_width [expr {[llength $order] * $unit_width}]
     set row_x [apply $snap [expr {$array_width + $array_gap / 2.0 - $row_width / 2.0}]]
+    set dummy_x [list [expr {$row_x - $unit_width}] [expr {$row_x + $row_width}]]
+    foreach x $dummy_x suffix {a b} {
+        box values 0um 0um 0um 0um
+        getcell ashen_transconductor child 0 0 parent [apply $snap $x]um ${row_y}um
+        identify xdummy$suffix
+    }
     set x $row_x
     set counter [dict create]
     set instances {}
@@ -87,20 +95,26 @@ proc draw_ashen_biquad {} {
         lappend instances [list $name $group $x]
         set x [expr {$x + $unit_width}]
     }
-    set hold_x $x
+    set hold_x [expr {$x + $unit_width}]
     box values 0um 0um 0um 0um
     getcell ashen_hold child 0 0 parent [apply $snap $hold_x]um ${row_y}um
     identify xhold
     set row_right [expr {$hold_x + [dict get $hold width]}]
 
     # BUSES
+    # Each signal pair runs side by side between two VSS shields, so both members
+    # see the same neighbours. The shields reach over the dummies, whose stripes
+    # tie them to the VSS rail.
     set rail [lindex [dict get $unit VSS] 4]
     set pitch [expr {($row_height - 2 * $rail) / [llength $buses]}]
     foreach name $buses index [lsearch -all $buses *] {
-        set bus_y($name) [expr {$row_y + $rail + ($index + 0.5) * $pitch}]
+        lappend bus_ys($name) [expr {$row_y + $rail + ($index + 0.5) * $pitch}]
+        set bus_y($name) [lindex $bus_ys($name) 0]
         set bus_left($name) $row_x
         set bus_right($name) $row_right
     }
+    set bus_left(VSS) [lindex $dummy_x 0]
+    set bus_right(VSS) [expr {[lindex $dummy_x 1] + $unit_width}]
     foreach {name side} {V1P P V1N N} {
         set center [expr {([lindex $first($side) 1] + [lindex $first($side) 3]) / 2.0}]
         set bus_left($name) [expr {min($bus_left($name), $center - 1.0)}]
@@ -112,8 +126,10 @@ proc draw_ashen_biquad {} {
         set bus_right($name) [expr {max($bus_right($name), $center + 1.0)}]
     }
     set half [expr {$bus_width / 2.0}]
-    foreach name $buses {
-        apply $rect $snap metal3 $bus_left($name) [expr {$bus_y($name) - $half}] $bus_right($name) [expr {$bus_y($name) + $half}]
+    foreach name [array names bus_ys] {
+        foreach y $bus_ys($name) {
+            apply $rect $snap metal3 $bus_left($name) [expr {$y - $half}] $bus_right($name) [expr {$y + $half}]
+        }
     }
 
     # UNIT CONNECTIONS
@@ -131,11 +147,36 @@ proc draw_ashen_biquad {} {
     foreach port {V1P V1N V2P V2N VPARK PDI} {
         lappend taps [list $hold_x $hold $port $port]
     }
+    foreach x $dummy_x {
+        foreach port {INP INN} {
+            lappend taps [list $x $unit $port VSS]
+        }
+    }
     foreach tap $taps {
         lassign $tap x cell port net
         lassign [dict get $cell $port] layer x1 y1 x2 y2
         set center [expr {$x + ($x1 + $x2) / 2.0}]
-        apply $rect $snap via2 [expr {$center - 0.14}] [expr {$bus_y($net) - 0.14}] [expr {$center + 0.14}] [expr {$bus_y($net) + 0.14}]
+        foreach y $bus_ys($net) {
+            apply $rect $snap via2 [expr {$center - 0.14}] [expr {$y - 0.14}] [expr {$center + 0.14}] [expr {$y + 0.14}]
+        }
+    }
+
+    # DUMMY TIES
+    # Every stripe of a dummy goes down to VSS except PDI, which goes up to VDD and
+    # keeps the dummy's header off.
+    foreach x $dummy_x {
+        foreach port {INP INN OUTP OUTN VP PDI PDBI} {
+            lassign [dict get $unit $port] layer x1 y1 x2 y2
+            set center [expr {$x + ($x1 + $x2) / 2.0}]
+            if {$port eq "PDI"} {
+                set level [expr {$row_y + $row_height - $rail / 2.0}]
+                apply $rect $snap metal2 [expr {$x + $x1}] [expr {$row_y + $y2 - 0.1}] [expr {$x + $x2}] [expr {$level + 0.2}]
+            } else {
+                set level [expr {$row_y + $rail / 2.0}]
+                apply $rect $snap metal2 [expr {$x + $x1}] [expr {$level - 0.2}] [expr {$x + $x2}] [expr {$row_y + $y1 + 0.1}]
+            }
+            apply $rect $snap via1 [expr {$center - 0.13}] [expr {$level - 0.13}] [expr {$center + 0.13}] [expr {$level + 0.13}]
+        }
     }
 
     # TOP PLATES
@@ -176,8 +217,9 @@ proc draw_ashen_biquad {} {
     foreach name {D0 D1 D2 D3} {
         lappend ports $name $bridge($name)
     }
-    lappend ports VDD [list metal1 $row_x [expr {$row_y + $row_height - $rail}] [expr {$row_x + 1.0}] [expr {$row_y + $row_height}]]
-    lappend ports VSS [list metal1 $row_x $row_y [expr {$row_x + 1.0}] [expr {$row_y + $rail}]]
+    set row_left [lindex $dummy_x 0]
+    lappend ports VDD [list metal1 $row_left [expr {$row_y + $row_height - $rail}] [expr {$row_left + 1.0}] [expr {$row_y + $row_height}]]
+    lappend ports VSS [list metal1 $row_left $row_y [expr {$row_left + 1.0}] [expr {$row_y + $rail}]]
     set result [dict create]
     set index 1
     foreach {name shape} $ports {
@@ -186,6 +228,12 @@ proc draw_ashen_biquad {} {
             if {[string is double $value]} {apply $snap $value} else {set value}
         }]
         incr index
+    }
+    # The supply rails are pinned at both row ends, to be fed from both.
+    foreach name {VDD VSS} {
+        lassign [dict get $result $name] layer x1 y1 x2 y2
+        set index [lsearch -exact [dict keys $ports] $name]
+        apply $port_label $snap $name [expr {$index + 1}] $layer [expr {$row_right - 1.0}] $y1 $row_right $y2
     }
     # The second integrator node is named after the schematic, without a port.
     foreach bus {V2P V2N} {

@@ -1,7 +1,9 @@
 # SIZES
-set unit_width 14.05                 ;# unit Cu of 0.82 pF (um)
-set unit_length 14.05
-set fixed_units 4                   ;# C0 a side, Cu/C0 near 0.19 with the cell parasitics
+set unit_width 14.45                 ;# switched unit Cu, 0.43 pF at tt (um)
+set unit_length 14.45
+set fixed_width 14.0                 ;# C0 units, smaller so that C0 need not be whole units
+set fixed_length 14.0
+set fixed_units 4                   ;# C0 a side, first code step 0.159 at ss with the MIM high
 set bit_units {1 2 4 8}             ;# units a side for D0 D1 D2 D3
 set switch_width {3 6 12 24}        ;# total a bit (um), scaled with its caps for w Ron C under 0.02
 set switch_length {0.15 0.15 0.15 0.15} ;# minimum length for the lowest Ron
@@ -87,7 +89,7 @@ proc ashen_cap_array_track_x {column track} {
 }
 
 proc draw_ashen_cap_array {} {
-    foreach variable {unit_width unit_length fixed_units bit_units switch_width
+    foreach variable {unit_width unit_length fixed_width fixed_length fixed_units bit_units switch_width
         switch_length switch_fingers active_rows dummy_ring row_gap track_pitch
         track_width lane_width bus_width code_pitch code_width device_gap} {
         upvar #0 $variable $variable
@@ -107,6 +109,18 @@ proc draw_ashen_cap_array {} {
     set plate_height [lindex [dict get $unit metal3] 3]
     set contact [dict get $unit mimcc]
     set bottom_contact [dict get $unit via3]
+
+    # The C0 units sit in the same grid slots, from the slot's lower left corner.
+    set definition [ashen_cap_array_place sky130_fd_pr__cap_mim_m3_1 probe_fixed 0 0 \
+        [list w $fixed_width l $fixed_length]]
+    set fixed_unit [ashen_cap_array_measure $top $definition {metal3 mimcc}]
+    select cell probe_fixed
+    delete
+    if {[lindex [dict get $fixed_unit metal3] 2] > $plate_width || [lindex [dict get $fixed_unit metal3] 3] > $plate_height} {
+        error "the C0 units must not be larger than the switched units"
+    }
+    set outline(unit) [list $unit_width $unit_length $plate_height [lindex $contact 0]]
+    set outline(fixed) [list $fixed_width $fixed_length [lindex [dict get $fixed_unit metal3] 3] [lindex [dict get $fixed_unit mimcc] 0]]
 
     # SLOTS OF P AND N PAIRS
     # Each slot holds one P unit and the N unit beside it. Slots are taken in
@@ -282,11 +296,12 @@ proc draw_ashen_cap_array {} {
         for {set row 0} {$row < $all_rows} {incr row} {
             set y [ashen_cap_array_row_y $row]
             lassign [dict get $units $column,$row] kind side bottom
-            ashen_cap_array_place sky130_fd_pr__cap_mim_m3_1 unit_${column}_$row $x $y \
-                [list w $unit_width l $unit_length]
+            set size [expr {$kind eq "active" && $bottom eq "VSS" ? "fixed" : "unit"}]
+            lassign $outline($size) w l height
+            ashen_cap_array_place sky130_fd_pr__cap_mim_m3_1 unit_${column}_$row $x $y [list w $w l $l]
             set track [lsearch -exact $nets $bottom]
             set left [ashen_cap_array_track_x $column $track]
-            set middle [expr {$y + $plate_height / 2.0}]
+            set middle [expr {$y + $height / 2.0}]
             ashen_cap_array_rect metal3 $left [expr {$middle - 0.5}] [expr {$x + 1.0}] [expr {$middle + 0.5}]
             ashen_cap_array_via via2 [expr {$left + $track_width / 2.0}] $middle 0.3 metal2 metal3
             dict set track_top $column,$track [expr {$middle + 0.5}]
@@ -305,20 +320,21 @@ proc draw_ashen_cap_array {} {
         set x [ashen_cap_array_column_x $column]
         set lane_right [expr {$x - 0.5}]
         set lane_left [expr {$lane_right - $lane_width}]
-        set lowest ""
+        set lane_bottom ""
         set side ""
         for {set row 0} {$row < $all_rows} {incr row} {
-            lassign [dict get $units $column,$row] kind unit_side
+            lassign [dict get $units $column,$row] kind unit_side bottom
             if {$kind ne "active"} {continue}
             set side $unit_side
             set y [ashen_cap_array_row_y $row]
-            if {$lowest eq ""} {set lowest $y}
-            set tab_bottom [expr {$y + 0.75 * $plate_height - 1.0}]
-            ashen_cap_array_rect metal4 $lane_left $tab_bottom [expr {$x + [lindex $contact 0] + 1.0}] [expr {$tab_bottom + 2.0}]
+            lassign $outline([expr {$bottom eq "VSS" ? "fixed" : "unit"}]) w l height contact_left
+            set tab_bottom [expr {$y + 0.75 * $height - 1.0}]
+            if {$lane_bottom eq ""} {set lane_bottom $tab_bottom}
+            set lane_bottom [expr {min($lane_bottom, $tab_bottom)}]
+            ashen_cap_array_rect metal4 $lane_left $tab_bottom [expr {$x + $contact_left + 1.0}] [expr {$tab_bottom + 2.0}]
         }
-        if {$lowest eq ""} {continue}
+        if {$lane_bottom eq ""} {continue}
         dict lappend lane_range $side [list $lane_left $lane_right]
-        set lane_bottom [expr {$lowest + 0.75 * $plate_height - 1.0}]
         if {$side eq "P"} {
             ashen_cap_array_rect metal4 $lane_left $lane_bottom $lane_right $p_bus_top
         } else {

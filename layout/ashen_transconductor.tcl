@@ -1,6 +1,6 @@
 # DEVICE SIZES
 # W is the total width of a device and nf its finger count, as in the schematic.
-set transconductor(input_w) 2.2    ;# M1 M2 nfet_01v8_lvt, gm near 0.2 mS with a wide overdrive
+set transconductor(input_w) 2.2    ;# M1 M2 nfet_01v8_lvt, 75 uS and 10 uA a branch at tt
 set transconductor(input_l) 1.75
 set transconductor(input_nf) 1
 set transconductor(load_w) 1.45     ;# M3 M4 pfet_01v8_lvt loads in saturation, lvt keeps Vp up at ss_cold
@@ -12,13 +12,13 @@ set transconductor(tail_nf) 1
 set transconductor(header_w) 4     ;# M7 pfet_01v8, L = 0.5 cuts its off leakage in power-down
 set transconductor(header_l) 0.5
 set transconductor(header_nf) 2
-set transconductor(footer_w) 4     ;# M8 nfet_01v8, under 10 mV of drop at 40 uA
+set transconductor(footer_w) 4     ;# M8 nfet_01v8, under 5 mV of drop at 38 uA (ff_cold)
 set transconductor(footer_l) 0.15
 set transconductor(footer_nf) 2
 
 # TILE
 set transconductor(pitch) 1.2      ;# met2 stripe pitch, the tile is seven pitches wide
-set transconductor(rail) 0.48      ;# VSS and VDD rail width
+set transconductor(rail) 0.96      ;# VSS and VDD rails, about 3 mV of drop mid-row at ff_cold when fed from both ends
 
 source [file join [file dirname [info script]] drawing.tcl]
 

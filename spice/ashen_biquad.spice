@@ -37,6 +37,10 @@ xg4c OUTP OUTN OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
 xg4d OUTP OUTN OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
 xg4e OUTP OUTN OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
 
+* ROW-END DUMMIES
+* Inputs, outputs and bias on VSS and PDI on VDD, so header and footer stay off.
+xdummya VSS VSS VSS VSS VSS VDD VSS VDD VSS ashen_transconductor
+xdummyb VSS VSS VSS VSS VSS VDD VSS VDD VSS ashen_transconductor
 
 * INTEGRATING CAPACITORS
 xca1 OUTP OUTN D0 D1 D2 D3 VSS ashen_cap_array
@@ -46,14 +50,15 @@ xca2 v2p v2n D0 D1 D2 D3 VSS ashen_cap_array
 xhold OUTP OUTN v2p v2n VPARK PDI VSS ashen_hold
 
 * WIRE LOAD ESTIMATES
-* Taken from the extracted biquad: the met3 buses over the row, the risers and the array
-* straps, less the 2 fF a unit output that the unit's own schematic carries. The P and N
-* buses of a pair run side by side.
-cw1p OUTP VSS 115f
-cw1n OUTN VSS 115f
-cw1 OUTP OUTN 45f
-cw2p v2p VSS 85f
-cw2n v2n VSS 85f
-cw2 v2p v2n 30f
+* Taken from the extracted biquad: the met3 buses and their VSS shields over the row, the
+* risers and the array straps, less the 2 fF a unit output that the unit's own schematic
+* carries and less the met4-over-met3 term inside the C0 footprints. The P and N buses of
+* a pair run side by side.
+cw1p OUTP VSS 158f
+cw1n OUTN VSS 158f
+cw1 OUTP OUTN 48f
+cw2p v2p VSS 122f
+cw2n v2n VSS 122f
+cw2 v2p v2n 34f
 
 .ends ashen_biquad
