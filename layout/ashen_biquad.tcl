@@ -51,6 +51,13 @@ proc draw_ashen_biquad {} {
     set role(g2) {V1P V1N V2P V2N}
     set role(g3) {V2P V2N V1N V1P}
     set role(g4) {V1P V1N V1N V1P}
+    # Every second unit of a group has both its inputs and its outputs swapped, which
+    # leaves its function alone and puts V1P and V1N, and V2P and V2N, equally often
+    # on the OUTP stripe beside VP and the OUTN stripe beside PDBI.
+    foreach group {g1 g2 g3 g4} {
+        lassign $role($group) a b c d
+        set swapped($group) [list $b $a $d $c]
+    }
 
     # ARRAYS
     # Array 1 is mirrored so that both arrays turn their top-plate ports and
@@ -92,7 +99,7 @@ proc draw_ashen_biquad {} {
         box values 0um 0um 0um 0um
         getcell ashen_transconductor child 0 0 parent [apply $snap $x]um ${row_y}um
         identify $name
-        lappend instances [list $name $group $x]
+        lappend instances [list $name $group $x [expr {[dict get $counter $group] % 2 == 0}]]
         set x [expr {$x + $unit_width}]
     }
     set hold_x [expr {$x + $unit_width}]
@@ -136,8 +143,8 @@ proc draw_ashen_biquad {} {
     # One via2 where each stripe crosses the bus of its net.
     set taps {}
     foreach instance $instances {
-        lassign $instance name group x
-        foreach port {INP INN OUTP OUTN} net $role($group) {
+        lassign $instance name group x flipped
+        foreach port {INP INN OUTP OUTN} net [expr {$flipped ? $swapped($group) : $role($group)}] {
             lappend taps [list $x $unit $port $net]
         }
         foreach port {VP PDI PDBI} {

@@ -6,35 +6,38 @@
 
 .subckt ashen_biquad INP INN OUTP OUTN VP VPARK PDI PDBI D0 D1 D2 D3 VDD VSS
 
+* Units b, d and f of each group have inputs and outputs both swapped, as drawn, so
+* that the pair members share the neighbours of the unit's stripes.
+
 * G1 INPUT, 6 UNITS
 xg1a INP INN OUTP OUTN VP PDI PDBI VDD VSS ashen_transconductor
-xg1b INP INN OUTP OUTN VP PDI PDBI VDD VSS ashen_transconductor
+xg1b INN INP OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
 xg1c INP INN OUTP OUTN VP PDI PDBI VDD VSS ashen_transconductor
-xg1d INP INN OUTP OUTN VP PDI PDBI VDD VSS ashen_transconductor
+xg1d INN INP OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
 xg1e INP INN OUTP OUTN VP PDI PDBI VDD VSS ashen_transconductor
-xg1f INP INN OUTP OUTN VP PDI PDBI VDD VSS ashen_transconductor
+xg1f INN INP OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
 
 * G2 V1 TO V2, 6 UNITS
 xg2a OUTP OUTN v2p v2n VP PDI PDBI VDD VSS ashen_transconductor
-xg2b OUTP OUTN v2p v2n VP PDI PDBI VDD VSS ashen_transconductor
+xg2b OUTN OUTP v2n v2p VP PDI PDBI VDD VSS ashen_transconductor
 xg2c OUTP OUTN v2p v2n VP PDI PDBI VDD VSS ashen_transconductor
-xg2d OUTP OUTN v2p v2n VP PDI PDBI VDD VSS ashen_transconductor
+xg2d OUTN OUTP v2n v2p VP PDI PDBI VDD VSS ashen_transconductor
 xg2e OUTP OUTN v2p v2n VP PDI PDBI VDD VSS ashen_transconductor
-xg2f OUTP OUTN v2p v2n VP PDI PDBI VDD VSS ashen_transconductor
+xg2f OUTN OUTP v2n v2p VP PDI PDBI VDD VSS ashen_transconductor
 
 * G3 V2 BACK TO V1, CROSSED, 6 UNITS
 xg3a v2p v2n OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
-xg3b v2p v2n OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
+xg3b v2n v2p OUTP OUTN VP PDI PDBI VDD VSS ashen_transconductor
 xg3c v2p v2n OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
-xg3d v2p v2n OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
+xg3d v2n v2p OUTP OUTN VP PDI PDBI VDD VSS ashen_transconductor
 xg3e v2p v2n OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
-xg3f v2p v2n OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
+xg3f v2n v2p OUTP OUTN VP PDI PDBI VDD VSS ashen_transconductor
 
 * G4 DAMPING ON V1, CROSSED, 5 UNITS
 xg4a OUTP OUTN OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
-xg4b OUTP OUTN OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
+xg4b OUTN OUTP OUTP OUTN VP PDI PDBI VDD VSS ashen_transconductor
 xg4c OUTP OUTN OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
-xg4d OUTP OUTN OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
+xg4d OUTN OUTP OUTP OUTN VP PDI PDBI VDD VSS ashen_transconductor
 xg4e OUTP OUTN OUTN OUTP VP PDI PDBI VDD VSS ashen_transconductor
 
 * ROW-END DUMMIES
@@ -56,9 +59,9 @@ xhold OUTP OUTN v2p v2n VPARK PDI VSS ashen_hold
 * a pair run side by side.
 cw1p OUTP VSS 158f
 cw1n OUTN VSS 158f
-cw1 OUTP OUTN 48f
+cw1 OUTP OUTN 43f
 cw2p v2p VSS 122f
 cw2n v2n VSS 122f
-cw2 v2p v2n 34f
+cw2 v2p v2n 32f
 
 .ends ashen_biquad
