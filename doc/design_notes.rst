@@ -223,9 +223,9 @@ The common-mode return ratio is about G3 r^2/(G1 + G3 + G4 + r G4), 0.31 at ff_h
 Capacitor array
 ---------------
 
-Each side of an array is C0 of four units plus 1, 2, 4 and 8 switched units of
-14.05 um square cap_mim_m3_1 (0.41 pF at tt). The top plate is the signal node. The
-array is a grid of 19 equal units a side, so C0 needs no plate of its own size.
+Each side of an array is C0 plus 1, 2, 4 and 8 switched units of 14.45 um square
+cap_mim_m3_1. The top plate is the signal node. All 19 plates of a side sit on one
+grid, and the four C0 plates are drawn smaller (14.0 um) in their grid slots.
 
 .. list-table::
    :header-rows: 1
@@ -234,60 +234,136 @@ array is a grid of 19 equal units a side, so C0 needs no plate of its own size.
      - Size
      - Note
    * - unit Cu
-     - 14.05 x 14.05 um cap_mim_m3_1
-     - 0.41 pF at tt
+     - 14.45 x 14.45 um cap_mim_m3_1
+     - 0.43 pF at tt
    * - C0
-     - 4 units
-     - bottom plate on VSS
+     - 4 units of 14.0 x 14.0 um
+     - 0.40 pF each at tt, bottom plate on VSS
    * - bits 0 to 3
      - 1, 2, 4, 8 units
      - bottom plate switched to VSS
    * - switches
      - nfet_01v8, L = 0.15, 3 um a unit (3/1, 6/2, 12/4, 24/8 as W/nf)
      - about 38 ohm for 8Cu at ss_cold (scratch op deck on 15.3 um units), w Ron C
-       under 0.015 at 15 MHz with the MIM high
+       about 0.017 at 15 MHz with the MIM high
 
-The unit was first sized on the schematic (15.3 um, with 5.56 fF of met3 plate to
-substrate on each switched unit) and then set on the extracted biquad, which reads
-13 to 15% lower in fc than that schematic did (failure 14). The schematic now
-carries the drawn parasitics as estimates, read from the extraction of the drawn
-biquad (``signoff extract signoff/ashen_biquad.toml ashen_biquad`` on commit
-0cd912d), and left out of the LVS netlist:
+Two views of the drawn biquad are kept. The sign-off view is Magic's extraction. The
+silicon view is the same netlist without the met4-over-met3 capacitance inside the
+MIM footprints (about 18.5 fF a unit), which Magic counts because its sky130A rules
+put the MIM layer above metal5, while the MIM model already holds it. The silicon
+view reads 3.5 to 4.4% higher in fc than the sign-off view at code 15, and 2.3 to
+2.8% higher at code 0.
+
+The array must meet three aims on both views: the best code within 6% of 15 MHz at
+every corner, a range that covers 15 MHz with 3% to spare at each end (ss_hot at
+code 0 on the sign-off view, ff_cold at code 15 on the silicon view), and no step
+fc(k)/fc(k+1) - 1 above 0.16, which the tuning loop relies on. For a binary array
+whose steps are even in capacitance, the range fc(0)/fc(15) is 1 + 15 s0, where s0
+is the first step. This holds whatever the off-state bottom-plate capacitance,
+which only moves the C0 needed for a given s0, so smaller switches buy no range.
+The range is also smaller at the MIM-low corners than at the MIM-high ones (3.12
+against 3.34 on the sign-off view), because about 2 pF of fixed node capacitance
+does not follow the MIM corner (2.231 against 1.778 fF/um2). With s0 at 0.159 at
+the MIM-high corners, the 3.18 to 1 corner spread of fc at code 0 and the view
+offset, the range falls about 6% short of covering 15 MHz at both ends, and we
+share the shortfall between them:
+
+* ss_hot at code 0 reads 14.54 MHz on the sign-off view, 3.1% under 15 MHz and
+  6.1% under the 15.45 MHz aim.
+* ff_cold at code 15 reads 15.46 MHz on the silicon view, 3.1% over 15 MHz and
+  6.2% over the 14.56 MHz aim.
+
+The unit sets s0 and C0 sets where the range sits. With C0 of whole units, s0 is
+near 0.15 with four and 0.18 with three, so C0 is drawn from smaller units.
+The sizes were chosen on a two-node fit of the extracted filter's fc against the
+array capacitance, 1/fc proportional to sqrt((C1 + X)(C2 + X)), which reproduces
+the response bench within 0.2% at every code and corner, and then checked on the
+redrawn biquad.
+
+Response bench, ``signoff sim signoff/ashen.toml response`` (sign-off view) and the
+same bench on the silicon view, both ``--samples 0`` on commit d6baa76. Steps are
+the largest fc(k)/fc(k+1) - 1 over the 15 steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sign-off view: code, fc (MHz)
+     - fc at 0 / 15
+     - Step
+     - Silicon view: code, fc (MHz)
+     - fc at 0 / 15
+     - Step
+   * - tt
+     - 5, 14.48 (-3.4%)
+     - 25.33 / 7.83
+     - 0.152
+     - 5, 14.97 (-0.2%)
+     - 25.97 / 8.14
+     - 0.149
+   * - ss_cold
+     - 1, 14.52 (-3.2%)
+     - 16.83 / 5.04
+     - 0.159
+     - 1, 14.89 (-0.7%)
+     - 17.22 / 5.21
+     - 0.157
+   * - ss_hot
+     - 0, 14.54 (-3.1%)
+     - 14.54 / 4.35
+     - 0.159
+     - 0, 14.88 (-0.8%)
+     - 14.88 / 4.50
+     - 0.156
+   * - ff_cold
+     - 15, 14.81 (-1.2%)
+     - 46.18 / 14.81
+     - 0.144
+     - 15, 15.46 (+3.1%)
+     - 47.45 / 15.46
+     - 0.141
+   * - ff_hot
+     - 7, 15.29 (+1.9%)
+     - 30.45 / 9.76
+     - 0.144
+     - 8, 14.75 (-1.6%)
+     - 31.29 / 10.19
+     - 0.141
+
+At the six crossing corners of benches/crossings.toml (same bench and commit) the
+best code is within 4.5% of 15 MHz on the sign-off view and within 3.3% on
+the silicon view, and the largest step is 0.159.
+
+The schematic stands for the silicon view. It carries the drawn parasitics as
+estimates, read from the extraction of the redrawn biquad
+(``signoff extract signoff/ashen_biquad.toml ashen_biquad`` on commit d6baa76) and
+left out of the LVS netlist. The met4-over-met3 term is not carried.
 
 .. list-table::
    :header-rows: 1
 
    * - Estimate
-     - Value a side
+     - Value
      - What it stands for
-   * - CT0 to CT3
-     - 19.3 fF a unit, top to bottom plate
-     - met4 top-plate straps over each unit's met3 plate, in parallel with the MIM
-   * - CF
-     - 77 fF, top plate to VSS
-     - the same on the four C0 units
-   * - CB0 to CB3
-     - 23, 42, 100 and 138 fF
+   * - CB0 to CB3, P side
+     - 24, 43, 102 and 142 fF
      - each bit's bottom-plate node (plate, met2 tracks, met3 bus) to VSS and
-       its neighbours
+       its neighbours, less the coupling to its own top plate
+   * - CB0 to CB3, N side
+     - 24, 51, 99 and 131 fF
+     - the same
    * - cw1p, cw1n, cw1
-     - 115 fF to VSS, 45 fF across the pair
-     - V1 buses over the row, risers and array straps (biquad level)
+     - 158 fF to VSS a side, 43 fF across the pair
+     - V1 buses and their shields over the row, risers and array straps
+       (biquad level), less 2 fF a unit output
    * - cw2p, cw2n, cw2
-     - 85 fF to VSS, 30 fF across the pair
+     - 122 fF to VSS a side, 32 fF across the pair
      - the same for V2
 
-With these the schematic and the extracted filter agree within 1.1% in fc at
-every corner (five-corner table). The top-to-bottom term is Magic's met4 over met3
-inside the MIM's footprint, which the MIM's own top plate may shield in silicon. We
-have not checked it against another extractor, and we keep it because the
-extraction is what is signed off.
-
-The slow corners were placed first, because their steps are the coarsest. On the
-extracted biquad ss_hot sits at code 0 (14.55 MHz) and ss_cold at code 1
-(14.64 MHz), and ff_cold needs code 15 (15.41 MHz). Every corner's best code is
-within 3.0% of 15 MHz, and the spread between ss_hot at code 0 and ff_cold at
-code 15 leaves 1% of range at each end.
+With these, the schematic (``signoff sim benches/ashen_schematic.toml response``,
+five corners, ``--samples 0``, commit d6baa76) reads within 1.0% of the silicon view
+at every code and corner. It reads lowest against it at ff_cold, where code 15
+gives 15.30 MHz against 15.46 MHz.
 
 Replica bias
 ------------
@@ -350,19 +426,29 @@ One biquad is drawn by the Magic Tcl scripts under layout/ with the kit's device
 generators (``make layout`` writes build/layout/ashen_biquad.gds). The transistor
 row sits above two capacitor arrays, with the row centred on the gap between them.
 
-* Unit transconductor, drawn once as a row tile (8.4 x 15.675 um). The P half is on
+* Unit transconductor, drawn once as a row tile (8.4 x 16.635 um). The P half is on
   the left and the N half mirrored about the vertical axis, with the header and
-  footer on the axis. VSS and VDD are met1 rails at the bottom and top edges, and
-  the seven signal ports are met2 stripes on a 1.2 um pitch (INP OUTN PDBI PDI VP
-  OUTP INN) that span the tile.
+  footer on the axis. VSS and VDD are 0.96 um met1 rails at the bottom and top
+  edges, and the seven signal ports are met2 stripes on a 1.2 um pitch (INP OUTN
+  PDBI PDI VP OUTP INN) that span the tile.
 * Hold cell, the same tile height, with stripes V1P V1N V2P V2N VPARK PDI.
-* Row order G2 x3, G3 x3, G4 x3, G1 x6, G4 x2, G3 x3, G2 x3, then the hold cell. G1
-  is central and every other group is split in two halves about it, so each
-  group's centroid is near the row's centre. Ten met3
-  buses run over the row (VPARK PDBI V2P V2N PDI V1P V1N VP INP INN, bottom to top),
-  with a static line between the signal pairs, and each stripe takes one via2
-  onto the bus of its net. G3 and G4 are crossed at their outputs by that choice
-  of bus.
+* Row order dummy, G2 x3, G3 x3, G4 x3, G1 x6, G4 x2, G3 x3, G2 x3, dummy, then the
+  hold cell. G1 is central and every other group is split in two halves about it,
+  so each group's centroid is near the row's centre. The dummies are unit tiles
+  with every stripe on VSS except PDI, which is on VDD, so they draw no current.
+* Fourteen met3 buses run over the row (VPARK PDBI PDI VSS V2P V2N VSS V1P V1N VSS
+  INP INN VSS VP, bottom to top). Each signal pair lies between two VSS shields, so
+  both members see the same neighbours, and the shields are tied to the rail
+  through the dummies' stripes. Each stripe takes one via2 onto the bus of its net.
+  G3 and G4 are crossed at their outputs by that choice of bus.
+* In every group, units b, d and f have their inputs and outputs both swapped
+  (in the SPICE level as well). The function is the same, and the members of each
+  pair sit equally often on the OUTP stripe beside VP and the OUTN stripe beside
+  PDBI (failure 22).
+* The VDD and VSS rails are pinned at both ends of the row and must be fed from
+  both. By hand, with 0.125 ohm/sq met1, the drop at the middle of the row is about
+  1.6 mV at tt and 3 mV at ff_cold (about 12 and 23 mV with the former 0.48 um
+  rails fed from one end).
 * Each array is a 10 x 7 grid of units with a ring of dummies tied to VSS. The
   signal columns run P N N P P N N P, and the units of each bit are placed in
   point-symmetric pairs from the centre, so bits 1 to 3 are common-centroid on
@@ -747,10 +833,12 @@ Wake-up at 85 C (wakeup bench; it runs at 85 C at each process corner, trimmed a
      - 0.973
      - 0.871
 
-The drawn biquad alone (``signoff run signoff/ashen_biquad.toml`` on commit c9151b5,
-one extracted biquad with its replica bias and a 0.5 pF load) reads 14.91 MHz at tt,
-14.70 MHz at ss_hot and 15.42 MHz at ff_cold at its own best code. It is 490.2 um
-wide and 163.4 um high, 0.080 mm2 (ashen_biquad.area_um2 = 80096 in the same run).
+The drawn biquad alone (``signoff run signoff/ashen_biquad.toml`` on commit d6baa76,
+one extracted biquad with its replica bias and a 0.5 pF load) reads 14.55 MHz at tt
+(code 5), 14.70 MHz at ss_hot (code 0) and 14.83 MHz at ff_cold (code 15) at its own
+best code. It is 498.2 um wide and 167.2 um high, 0.083 mm2
+(ashen_biquad.area_um2 = 83277 in the same run), against 80096 before the array was
+resized and the row redrawn.
 
 Design failures
 ---------------
@@ -869,6 +957,21 @@ Design failures
     implies. The products scale as third order. No row of the specification covers
     them and the design is unchanged. The datasheet keeps the in-band sum to
     100 mVpp and says that the model does not predict them.
+21. **A range that can't cover 15 MHz on both views.** The 14.05 um array read
+    14.55 MHz at ss_hot at code 0 and 15.41 MHz at ff_cold at code 15 on the
+    sign-off view, with a largest step of 0.150 (response runs on commit 16867c2),
+    and the silicon view sits 3.5 to 4.4% higher at code 15. Cause: with even
+    steps the range is 1 + 15 s0, the 0.16 step bound holds it near 3.34 at the
+    MIM-high corners and about 3.12 at the MIM-low ones, where the fixed node
+    capacitance is a larger share, against the 3.18 to 1 spread of fc and the view
+    offset. Fix: 14.45 um units for s0 = 0.159 and C0 of four 14.0 um units, which
+    shares the shortfall between the two ends (3.1% each, Capacitor array). The 3%
+    spare is given up at both ends.
+22. **Pair coupling inside the unit tiles.** With the buses in shielded pairs, V1N
+    still coupled 14.7 fF to VP against 11.0 fF for V1P. The tile puts OUTP beside
+    VP and OUTN beside PDBI, and G1 drives V1P from OUTP while G3 and G4 drive V1N
+    from it. Fix: inputs and outputs both swapped on every second unit of a group,
+    which leaves 12.4 against 13.4 fF.
 
 Three attempts at 0 to +1 dB a biquad
 -------------------------------------
