@@ -1,0 +1,17 @@
+Stand-in blocker pair compressed by 3.6 dB at the input, outside the 3 dB guard
+* expect blockers_deviation_low_db -3.9 -3.3
+* expect iip3_oob_dbv -99 -99
+.param vdd=1.8
+.param standin_f0=27.75e6 standin_step=0.17 standin_offset=0 standin_ratio=72 standin_rnoise=1
+.param standin_cm=0 standin_cubic=0 standin_gain=1 standin_badcode=-1
+.param amp1=0.1 f1=27meg td1=0 amp2=0.1 f2=39meg
+.param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
+.param code=5
+.include ../../benches/include/fixture.spi
+xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen standin_incubic=-15
+.include standin.spi
+
+.include ../../benches/include/trim.spi
+.include ../../benches/include/opcheck.spi
+.include ../../benches/include/blockers.spi
+.end
