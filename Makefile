@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 DRAWN_LEAVES := ashen_transconductor ashen_cap_array ashen_hold
 LVS_NETLISTS := $(DRAWN_LEAVES:%=$(BUILD)/lvs/%.spice) $(BUILD)/lvs/ashen_biquad.spice
 
-.PHONY: all netlists lvs-netlists tools test model-lint check response crossings plots datasheet-plots records clean
+.PHONY: all netlists lvs-netlists tools test model-lint check response crossings plots datasheet-plots records linearity clean
 
 all: netlists lvs-netlists layout
 
@@ -77,6 +77,17 @@ crossings: netlists
 # transistor spot checks; writes doc/model_records.rst and doc/ashen_compression.png
 records: netlists lvs-netlists layout
 	tclsh model/records.tcl
+
+# linearity against level for the datasheet, outside CI: in-band IM3 at 10, 20, 50 and
+# 100 mVpp a tone and desensitisation by 100, 200, 300 and 500 mVpp blockers
+LINEARITY_CORNERS := tt,ss_cold
+
+linearity: netlists lvs-netlists layout
+	@mkdir -p $(BUILD)/linearity
+	signoff sim signoff/ashen.toml intermod --corner $(LINEARITY_CORNERS) --at tone=0.005,0.01,0.025,0.05 -j 3 \
+	  > $(BUILD)/linearity/intermod.log 2>&1; status=$$?; cat $(BUILD)/linearity/intermod.log; exit $$status
+	signoff sim signoff/ashen.toml desense --corner $(LINEARITY_CORNERS) --at blocker=0.05,0.1,0.15,0.25 -j 3 \
+	  > $(BUILD)/linearity/desense.log 2>&1; status=$$?; cat $(BUILD)/linearity/desense.log; exit $$status
 
 # pictures of the docs, committed with their generators: the layout picture from the
 # rule below, the datasheet plots from doc/plots/
