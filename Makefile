@@ -79,15 +79,20 @@ records: netlists lvs-netlists layout
 	tclsh model/records.tcl
 
 # linearity against level for the datasheet, outside CI: in-band IM3 at 10, 20, 50 and
-# 100 mVpp a tone and desensitisation by 100, 200, 300 and 500 mVpp blockers
+# 100 mVpp a tone and desensitisation by 100, 200, 300 and 500 mVpp blockers. signoff sim
+# exits 1 when a level misses its row, which the larger levels do by design, so only a
+# run that gave no value fails the target.
 LINEARITY_CORNERS := tt,ss_cold
 
 linearity: netlists lvs-netlists layout
 	@mkdir -p $(BUILD)/linearity
-	signoff sim signoff/ashen.toml intermod --corner $(LINEARITY_CORNERS) --at tone=0.005,0.01,0.025,0.05 -j 3 \
-	  > $(BUILD)/linearity/intermod.log 2>&1; status=$$?; cat $(BUILD)/linearity/intermod.log; exit $$status
-	signoff sim signoff/ashen.toml desense --corner $(LINEARITY_CORNERS) --at blocker=0.05,0.1,0.15,0.25 -j 3 \
-	  > $(BUILD)/linearity/desense.log 2>&1; status=$$?; cat $(BUILD)/linearity/desense.log; exit $$status
+	-signoff sim signoff/ashen.toml intermod --corner $(LINEARITY_CORNERS) --at tone=0.005,0.01,0.025,0.05 -j 3 \
+	  > $(BUILD)/linearity/intermod.log 2>&1
+	-signoff sim signoff/ashen.toml desense --corner $(LINEARITY_CORNERS) --at blocker=0.05,0.1,0.15,0.25 -j 3 \
+	  > $(BUILD)/linearity/desense.log 2>&1
+	@cat $(BUILD)/linearity/intermod.log $(BUILD)/linearity/desense.log
+	@! grep -q "not measured" $(BUILD)/linearity/intermod.log $(BUILD)/linearity/desense.log \
+	  || { echo "error: a linearity run gave no value" >&2; exit 1; }
 
 # pictures of the docs, committed with their generators: the layout picture from the
 # rule below, the datasheet plots from doc/plots/

@@ -106,11 +106,13 @@ installed on the project's machines. Only a last line of `SIGNOFF PASS` from
 list in `signoff/pending`, which CI prints. While designing, one bench runs at one
 corner with `signoff sim signoff/ashen.toml BENCH --corner tt`.
 
-Three targets run outside CI, and their results are recorded in doc/: `make
+Four targets run outside CI, and their results are recorded in doc/: `make
 crossings` (each block's shortest bench at six crossing corners, fc against supply,
 stage mismatch, a 1 ms supply ramp and the input common-mode range), `make records`
-(the model's compression and two-tone records with transistor spot checks) and
-`make plots` (the layout picture and the datasheet plots). The last two also need
+(the model's compression and two-tone records with transistor spot checks), `make
+linearity` (in-band IM3 against tone level and desensitisation against blocker level
+at tt and ss_cold, in doc/linearity_records.rst) and `make plots` (the layout picture
+and the datasheet plots). The last two also need
 gnuplot 6 (Debian package gnuplot-nox).
 
 ## Configurations
