@@ -1,8 +1,9 @@
 Linearity records
 =================
 
-These tables come from ``make linearity`` on commit 8f0083f, with the extracted biquad
-and the filter at its trimmed code, one fixed-seed mismatch sample a corner. Levels
+These tables come from the two ``signoff sim`` commands of ``make linearity`` run on
+commit 8f0083f, whose circuits are those of this commit, with the extracted biquad and
+the filter at its trimmed code, one fixed-seed mismatch sample a corner. Levels
 are differential peak to peak at the filter input, driven through 1 kOhm a side.
 
 In-band intermodulation
