@@ -171,3 +171,157 @@ biquad.
      - Recorded in the design notes from ``make crossings``; the datasheet is
        to state it.
      - ``make crossings`` (outside CI)
+
+Review of milestones 2 and 3
+----------------------------
+
+A third round read the signed-off design of milestones 2 and 3 (netlists, leaves,
+benches, layout scripts, the extracted biquad and the documents) and ran stress
+benches on the sign-off view. Each finding below was shown with a failing case. No
+limit was eased. Unless a row says otherwise, the covering bench runs in CI at the
+five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Magic counts about 19 fF of met4 over met3 inside every MIM footprint,
+       which the MIM model already holds, so the signed-off fc sat 3 to 5% below
+       silicon and ff_cold at code 15 read about 16.15 MHz in silicon.
+     - serious
+     - Two views. layout/silicon_view.tcl makes the silicon view from Magic's
+       netlist, removing only that term (17.4 to 17.5 fF a unit, from the kit's
+       Magic coefficients), and its test matches Magic's own extraction of the
+       same plates without the MIM within 0.01%. The array was resized (14.45 um
+       units, C0 of four 14.0 um units) and the CT and CF estimates dropped.
+     - response bench on both views: signoff/ashen.toml and
+       signoff/ashen_silicon.toml, with the 6% rows trim_margin and
+       silicon_trim_margin; tests/silicon_view.tcl; the crossings on both views
+       (``make crossings``, outside CI)
+   * - S2
+     - The HD3 row reads 45 MHz, which the filter removes, so it never saw the
+       in-band products (two 50 mVpp tones: -42 dBc at tt, -27 dBc at ss_cold),
+       and the model missed them by 15 to 36 dB.
+     - serious
+     - Own row im3_inband_dbc (at most -30 dBc) with its bench. The model gained a
+       cubic on its loop cells, fitted from one biquad at two drives, and its IM3
+       is held to the filter's without refitting. Three attempts at ss_cold are
+       recorded; the row stays pending.
+     - intermod bench (im3_inband row), model_linearity bench (model_im3 row);
+       ``make linearity`` for IM3 against tone level (outside CI)
+   * - S3
+     - A 300 mVpp blocker at 1 MHz cut the 15 MHz gain by 3.1 dB at ss_cold.
+       Two 200 mVpp blockers at 27 and 39 MHz gave their 15 MHz product at
+       -25 dBc of one blocker at ss_cold.
+     - serious
+     - Own rows desense_db (at most 1 dB) and iip3_oob_dbv (reported). Three
+       attempts at ss_cold are recorded. An input high-pass ahead of G1 of
+       biquad 1 met the desense row but was held back after its own review
+       (below), so the row stays pending.
+     - desense and blockers benches; model_linearity bench (model_desense,
+       reported); ``make linearity`` for desense against blocker level
+   * - S4
+     - ``make response`` stopped with SIGNOFF ERROR in a fresh clone, since it
+       built the schematics but not the layout and LVS netlist that
+       signoff/ashen.toml reads.
+     - serious
+     - Every README command depends on what its configurations read.
+     - tests/make_targets.tcl in ``make test`` (it reads make's database for
+       each make command of the README and fails on an input that the command
+       does not build, and catches the old rule in a case of its own); each
+       README command run once in a fresh clone
+   * - S5
+     - A trim holds only at its own temperature: at tt code 5 reads 18.0 MHz at
+       -40 C and 12.9 MHz at 85 C.
+     - serious
+     - The datasheet states fc against temperature at a fixed code beside
+       supply. The automatic tuning mode follows in the next milestone.
+     - ``make crossings`` (response at -40, 27 and 85 C at tt, outside CI);
+       datasheet
+   * - S6
+     - The row's 0.48 um met1 rails were fed from one end (about 12 mV at tt and
+       23 mV at ff_cold by hand), and the bus order coupled OUTN to VP by 28.0 fF
+       against 12.5 fF for OUTP and INP 14.6 fF against 2.4 fF for INN.
+     - minor
+     - 0.96 um rails pinned at both row ends, each bus pair between VSS shields,
+       every second unit of a group with inputs and outputs swapped, a dummy
+       unit at each row end. The pairs now see 12.4 against 13.4 fF (V1 to VP)
+       and 2.3 against 2.4 fF (input to VP).
+     - extracted biquad (signoff/ashen_biquad.toml, DRC and LVS); coupling read
+       from ``signoff extract``
+   * - S7
+     - IREF keeps flowing in power-down and no run woke the filter with it
+       gated; the model was compared at the trimmed code only; two layout
+       comments were stale.
+     - minor
+     - A datasheet note on IREF in power-down and a wake-up run with IREF cut
+       by PD (0.167 us at tt, 85 C, the same as with IREF on); model agreement
+       at codes 0 and 15 reported; comments mended.
+     - benches/wakeup_gated.sp through ``make crossings`` (outside CI); model
+       bench (model_gain_code0 and the three rows like it, reported)
+   * - T6
+     - A model cubic fitted to the two-tone and checked on it would be circular.
+     - minor
+     - The cubics are fitted on single tones of one biquad at 40 and 400 mVpp
+       (magnitude and phase of the fundamental) and then checked on the filter's
+       two-tone IM3 and desense.
+     - model_linearity bench
+
+Review of the input coupling
+----------------------------
+
+The first linearity attempt put a high-pass between the pins and G1 of biquad 1: per
+side a 1 pF MIM in series and 50 kOhm of res_high_po from the G1 gates to VPARK. That
+changes the blocks, so the changed plan was reviewed by one fresh reviewer who read
+the specification and the plan only and worked the cases by hand, with no simulation.
+The network met the desense row (0.29 dB at ss_cold, extracted) but is not in the
+product, for the first two findings below. It stays recorded as attempt 1 in the
+design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The network's in-band loss (1.4 to 1.7 dB) raises the input-referred
+       noise by as much. By hand ss_hot comes to about 297 uV rms against
+       300 uV, and to 301 uV with the resistor 20% low. The extracted run gave
+       267.6 uV at ss_hot.
+     - serious
+     - Not adopted. A network with a larger MIM (about 2 pF) loses 0.8 dB but
+       rejects the blocker 4 dB less.
+     - noise bench; recorded with attempt 1
+   * - N2
+     - VPARK is a 1.65 Mohm source with no decoupling, so the common mode of the
+       pins reaches the G1 gates with a time constant of about 4.3 us. A driver
+       that sits at 0 V through power-down and returns to VDD/2 at release leaves
+       the gates 0.5 V high 2 us later, which fails wake-up. The benches hold the
+       driver at VDD/2 throughout, so they cannot see it.
+     - serious
+     - Not adopted. A network would need an input bias of its own (about
+       100 kOhm Thevenin, on while enabled) and a wake-up case with the pins held
+       low through power-down.
+     - none; the network is not in the product
+   * - N3
+     - The 50 kOhm load leaves the pin drive 1.5% low at 15 MHz against the
+       benches' 2% check, which a resistor 13% low would cross.
+     - minor
+     - Size the resistor for 50 kOhm at its low corner.
+     - none; the network is not in the product
+   * - N4
+     - The plan counted the gate load of six G1 units without the Miller part,
+       the resistor's parasitic or the tuning switches.
+     - note
+     - State the load and recompute from an AC run of the network in the filter.
+     - none; the network is not in the product
