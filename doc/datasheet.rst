@@ -285,25 +285,80 @@ sources give about 18 uV rms of it.
 Linearity
 ---------
 
-The specification's input is 100 mVpp. With it the filter compresses by at most
-0.04 dB and HD3 is at most -53.93 dBc (ss_cold), from the extracted sign-off run
-above. Above it the compression rises fast, most at ss_cold, where the branches
-carry about 4 uA.
+The specification's single tone is 100 mVpp at 15 MHz, and its HD3 row reads the
+third harmonic at 45 MHz, which the filter itself removes. In-band products and
+blockers set the usable level, and three rows of our own hold them at the five
+corners on the sign-off view (extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Stimulus
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - In-band IM3 (dBc)
+     - 14.5 and 15.5 MHz, 50 mVpp each
+     - at most -30
+     - %IM3%
+   * - Desensitisation (dB)
+     - 20 mVpp at 15 MHz beside 300 mVpp at 1 MHz
+     - at most 1
+     - %DES%
+   * - Out-of-band IIP3 (dBV peak)
+     - 27 and 39 MHz, 200 mVpp each, product at 15 MHz
+     - reported
+     - %IIP3%
+
+From %RUN%. The IM3 figure is the larger of the two products (13.5 and 16.5 MHz),
+each against its neighbouring tone at the output. IIP3 is the blockers' intercept
+referred to the input by the filter's own 15 MHz gain.
+
+Both limits are missed at ss_cold, where the cells run about 4 uA a branch in
+moderate inversion. Each unit distorts as a differential pair: its loads and the
+tail's common-mode feedback hold the summed current, so the tail node moves and both
+sides lose overdrive. In band, about 85% of the products come from the loop cells
+(G2, G3 and G4), most from biquads 2 and 3, where the swing is largest. A 1 MHz
+blocker compresses G1 of biquad 1, and G3 of biquad 1 as well, since the biquad's
+second integrator node carries the whole blocker. The only lever found is more
+current, which the power row does not allow. An input high-pass ahead of G1 met the
+desense row (0.29 dB at ss_cold) but is not in this release, because the pins'
+common mode reaches G1 through the high-impedance park divider. The design notes
+record the three attempts on each row.
+
+IM3 against the level of each tone and desensitisation against the blocker level,
+at tt and ss_cold (%LINRUN%):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level a tone (mVpp)
+     - IM3, tt (dBc)
+     - IM3, ss_cold (dBc)
+%IM3TABLE%
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocker (mVpp)
+     - Desense, tt (dB)
+     - Desense, ss_cold (dB)
+%DESTABLE%
+
+IM3 grows by 2 dB for each dB of level, so at ss_cold the products reach -30 dBc at
+about %IM3LEVEL% mVpp a tone. Keep the in-band sum below that at the slow and cold
+corners, and blockers at 1 MHz below about %DESLEVEL% mVpp where a loss of 1 dB
+matters. With the specification's single 100 mVpp tone the filter compresses by at
+most %COMP% dB and HD3 is at most %HD3% dBc (%RUN%).
 
 .. image:: ashen_compression.png
 
-Two tones in band are harder. With 14.5 and 15.5 MHz at 100 mVpp each (200 mVpp
-peak), the transistors give third-order products of -29 dBc at tt and -14.5 dBc at
-ss_cold, where the model, whose cubic is fitted to compression, gives -65 and -29 dBc.
-Halving one tone at tt (``signoff sim benches/records.toml two_tone --corner tt --at
-amp1=0.025`` on commit 133b5ac) lowers the product on its own side by 12 dB and the
-other by 6 dB, so the products are of third order. A single-tone test does not show
-them, and we have not traced where in the cell they arise. The in-band sum should
-stay below 100 mVpp peak to peak.
-
-The compression curves and two-tone products of the model at five corners, with a
-transistor spot check of each and their difference, are recorded in the model
-records (``make records``).
+The compression curve above comes from the milestone 3 model and its transistor spot
+checks (model records).
 
 Input common mode
 -----------------

@@ -1,9 +1,10 @@
 Design notes
 ============
 
-These notes record how the cell, the biquad and the capacitor array are sized for
-the second milestone, the drawn biquad, the five-corner figures on the schematic and
-extracted side by side, and each design failure met so far with its cause and fix. Figures named "scratch" come from
+These notes record how the cell, the biquad and the capacitor array are sized, the
+drawn biquad and its two extraction views, the five-corner figures, the in-band
+linearity and blockers, the model, and each design failure met so far with its cause
+and fix. Figures named "scratch" come from
 characterisation decks or from ``signoff sim`` runs on uncommitted candidates of
 the working tree; those decks and candidates are not kept in the project. Every
 other figure names the run and commit that made it.
@@ -391,33 +392,114 @@ degrees), the method agreed with a full double injection to 0.02 degrees.
 Model
 -----
 
-The real-number model under model/ is three copies of one biquad, each
-H(s) = A (s + wz)/(s^2 + (w0/Q) s + w0^2) behind an input cubic x + a3 x^3,
-bilinear at 1 ns and pre-warped at w0. The model bench (benches/model.tcl, a command
-bench of signoff/ashen.toml) fits it at every corner:
+The real-number model under model/ is three copies of one biquad, each the
+two-integrator loop of the circuit with the transconductances over C as rates. Its
+small-signal response is H(s) = A (s + wz)/(s^2 + (w0/Q) s + w0^2), and the rates
+are split from it: G1 = A, g2 = wz, G2 = G3 from w0, and the damping w0/Q - wz into G4
+(its unit count against G1, 5/6) and the node's own loss. The input cell carries a
+cubic a3 and every loop cell a cubic a3_loop. Each stage is integrated by the
+trapezoidal rule with its step pre-warped at w0, which makes the linear part exactly
+the bilinear transform of the milestone 3 model (the sweep tests pass unchanged).
+
+The model bench (benches/model.tcl, two command benches of signoff/ashen.toml) fits
+it at every corner:
 
 * The filter, with the extracted biquad three times, is trimmed by the shared
-  search, and its AC at the trimmed code is written.
+  search, and its AC at the trimmed code is written, with codes 0 and 15 for the
+  agreement run.
 * One extracted biquad with its replica bias and a 0.5 pF load runs at that code.
   Its AC is fitted by Levy's linearised least squares over its own -3 dB band with
   four reweighted passes, and the fit must stay within 0.1 dB of the table.
-* a3 is taken from the biquad's gain at 400 mVpp against its small-signal gain
-  (failure 18). cfix, the fixed capacitance of a node in LSB units, comes from the
-  filter's fc at codes 0 and 15.
-* The model sweeps 1 to 100 MHz in Icarus, and fc and centre gain are measured on
-  both tables with the definition of the trim search.
+* The same biquad is driven at 15 MHz with 40 and 400 mVpp. Between the two drives
+  its complex gain changes by -0.02 dB and -9.7 degrees at tt and by -1.48 dB and
+  -30.9 degrees at ss_cold. a3 and a3_loop are solved by Newton's method so that one
+  model stage changes by the same magnitude and phase. The input cubic moves the
+  magnitude; the loop cubic moves w0 and so the phase, and through G4 it expands the
+  gain. At tt a3 is -1.86 and a3_loop -2.06 per V^2, at ss_cold -7.52 and -9.19
+  (``signoff sim signoff/ashen.toml model`` at tt and ``model_linearity`` at
+  ss_cold on commit 15999b5, circuits of commit 16867c2). The two coefficients
+  come out close, as they should for one cell.
+* The agreement run sweeps the model (small signal) at the trimmed code and at
+  codes 0 and 15 and measures fc and centre gain on both tables with the
+  definition of the trim search.
+* The linearity run gives the filter the two tones of the intermod bench and the
+  blocker of the desense bench at the trimmed code, through the benches' own
+  includes, and gives the model the same tones at the pins, without refitting.
 
-With ``signoff sim signoff/ashen.toml model`` at the five corners on commit 1f6e0b9
-the model agrees within 0.27 dB (ss_hot) and 1.01% (ss_hot), against 0.5 dB and 3%.
-The model reads high in both. The single biquad's response cubed is already
-0.115 dB above the filter at ff_hot (scratch comparison of the bench's own tables),
-so most of the gap is between one biquad on 0.5 pF and the cascade, where biquads 1
-and 2 drive the next G1 gates and a dummy. We have not separated it further.
+The cubic on the loop cells is what makes in-band products. The input cell's
+compression and the expansion of G4's damping cancel in a single tone, so the
+milestone 3 model, whose one cubic was fitted to that compression, missed the
+two-tone products by 15 to 36 dB (failure 20). On the same runs as above the model
+gave -25.06 dBc against the filter's -25.48 dBc at ss_cold, and a desensitisation of
+3.11 dB against 3.08 dB. The five-corner figures are in the five-corner table.
 
 The planted fault of the model rows reverses the tuning word on biquad 2. It moves
 fc_error_pct to 16.5% at tt (code 5 reads as 10) and 10.2% at ff_hot (code 8 reads
 as 1), and leaves ss_hot (code 0) and ff_cold (code 15) alone, since those codes
 read the same reversed (``signoff sim`` on a patched copy, commit c200714).
+
+Linearity and blockers
+----------------------
+
+Three benches of our own hold the filter to rows beyond the specification at the
+five corners on the sign-off view: intermod (two 50 mVpp tones at 14.5 and
+15.5 MHz, the larger third-order product against its neighbouring tone, at most
+-30 dBc), desense (a 20 mVpp wanted tone at 15 MHz beside a 300 mVpp blocker at
+1 MHz, at most 1 dB of loss) and blockers (two 200 mVpp blockers at 27 and 39 MHz,
+the 15 MHz product referred to the input, reported as IIP3 in dBV peak).
+
+The mechanism was traced on probe decks of the schematic at ss_cold (scratch):
+
+* Each unit behaves as a differential pair in moderate inversion at 4.0 uA a
+  branch. The summed branch current at the 1 MHz difference frequency is only 1 to
+  5 nA, against about 140 nA for a free square-law pair, because the PMOS loads and
+  the tail's common-mode feedback hold the sum. The tail node moves instead (0.3 to
+  0.65 mV) and both sides lose overdrive. One unit's own cubic is -50.0 dBc at
+  25 mV a tone, against -61.6 dBc at tt (9.9 uA).
+* IM3 at the output of each biquad is -36.8, -29.9 and -25.3 dBc. Inside biquad 1
+  G1 makes 25 nA of product current against 49, 61 and 36 nA from G2, G3 and G4, so
+  about 85% comes from the loop cells, and biquads 2 and 3, with larger swings, add
+  the most. IM3 is set by the loop cells of biquads 2 and 3, not by G1 of biquad 1.
+* 3.05 of the 3.07 dB of desensitisation arises in biquad 1: G1 loses 2.38 dB of
+  gm at 15 MHz (its tail rises 9.4 mV with 21 mVpp of ripple), and G3 loses
+  1.98 dB, because V2, the biquad's lowpass node, carries the whole blocker (the
+  low-frequency gain G1/G3 is 1).
+
+Three attempts at ss_cold, each against every locked row (IM3 dBc, desense dB and
+IIP3 dBV at ss_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - IM3
+     - Desense
+     - IIP3
+     - Why it is not the design
+   * - Input high-pass ahead of G1 of biquad 1: 1 pF MIM in series and 50 kOhm of
+       res_high_po to VPARK a side (extracted)
+     - -28.99
+     - 0.29
+     - -6.17
+     - the pins' common mode reaches G1 through VPARK with a time constant near
+       4.3 us, and the 1.7 dB loss raises the noise at ss_hot to 267.6 uV (review
+       of the input coupling)
+   * - G1 of five units, 5:6:6:5 (schematic)
+     - -31.91
+     - 2.67
+     - -7.40
+     - noise 314.7 uV at ss_hot, over 300 uV
+   * - Tail 2.6/1.5 in the cell and the replica, 27% more current (schematic)
+     - -29.21
+     - 1.64
+     - -5.95
+     - power 3.19 mW at tt, cm_loop 0.59 at ff_hot, fc 16.87 MHz at ff_cold
+
+The baseline is -25.48 dBc, 3.08 dB and -7.52 dBV (runs of the benches on commits
+3f4e09a and 6ed3bf2). Widening the tail in the cell alone made IM3 0.4 dB worse, so
+the lever is the current, and the power row leaves none. Both rows stay in
+signoff/pending with these attempts. IM3 and desense against level at tt and
+ss_cold are in the linearity records (``make linearity``).
 
 Layout of the biquad
 --------------------
@@ -973,6 +1055,27 @@ Design failures
     from it. Fix: inputs and outputs both swapped on every second unit of a group,
     which leaves 12.4 against 13.4 fF.
 
+23. **README's first command failed on a fresh machine.** ``make response`` built
+    the schematics only, while signoff/ashen.toml reads the drawn biquad's layout
+    and LVS netlist, so a fresh clone stopped with SIGNOFF ERROR. Fix: every README
+    command depends on what its configurations read, and tests/make_targets.tcl
+    checks that from make's database in ``make test`` (it fails on the old rule).
+24. **The blocker pair compresses itself.** Two 200 mVpp blockers cut their own
+    gain by 1.9 dB at ss_cold, which voided the IIP3 figure under a 1 dB guard.
+    Fix: a 3 dB guard in the blockers bench.
+25. **The input coupling loaded the source.** With 9.3 and 18.5 kOhm to VPARK the
+    pins lost 3.8 to 4.8%, and the 2% drive checks of the distortion and tones
+    benches voided their figures. Fix: 50 kOhm with 1 pF (1.2 to 1.4% at the pins).
+26. **The input coupling broke the model rows and, on review, wake-up.** With the
+    network the model, which had no input stage, read 1.89 to 2.31 dB high in
+    gain. The review of the changed plan then showed that VPARK, a 1.65 Mohm
+    source, passes the pins' common mode to G1 with a time constant near 4.3 us.
+    Fix: none yet. The network is kept out of the product and recorded as the
+    first linearity attempt.
+27. **Tail change without the replica.** Widening the cell's tail without the
+    replica's left the output common mode 64 mV off at ff_cold (scratch). The
+    replica must follow the cell.
+
 Three attempts at 0 to +1 dB a biquad
 -------------------------------------
 
@@ -1018,6 +1121,15 @@ Bench traps met
 * The fixture's comment first called the tone amplitude Vpp, while its sources make
   amp1 the peak differential amplitude, and one deck drove 200 mVpp for that reason.
   The comment was corrected and every deck sets 0.05 for 100 mVpp.
+* ``ac lin 2`` gives a scalar, so the benches use three points.
+* Device saves (``@m...[id]``) are lost after ``alterparam`` and ``reset`` and must
+  be issued again.
+* In ``wrdata name$var.txt`` the control language reads ``$var.txt`` as one
+  variable name, and ``$name[0]`` indexes the variable, not the vector it names, so
+  the model bench writes each file and figure on a line of its own.
+* signoff refuses a ``--at`` parameter that the deck's own text never uses, even
+  when an include does, so the wake-up with IREF gated is a deck of its own that
+  sets the fixture's parameter.
 * In power-down, i(vdd) with trapezoidal integration alternated by about 57 uA from
   step to step, and the average was right only because evenly spaced steps cancel.
   The powerdown deck integrates with gear.

@@ -107,12 +107,13 @@ list in `signoff/pending`, which CI prints. While designing, one bench runs at o
 corner with `signoff sim signoff/ashen.toml BENCH --corner tt`.
 
 Four targets run outside CI, and their results are recorded in doc/: `make
-crossings` (each block's shortest bench at six crossing corners, fc against supply,
-stage mismatch, a 1 ms supply ramp and the input common-mode range), `make records`
-(the model's compression and two-tone records with transistor spot checks), `make
-linearity` (in-band IM3 against tone level and desensitisation against blocker level
-at tt and ss_cold, in doc/linearity_records.rst) and `make plots` (the layout picture
-and the datasheet plots). The last two also need
+crossings` (each block's shortest bench at six crossing corners, the response on the
+silicon view at the same corners, fc against supply and temperature, stage mismatch,
+a 1 ms supply ramp, the input common-mode range and a wake-up with IREF gated by PD),
+`make records` (the model's compression and two-tone records with transistor spot
+checks), `make linearity` (in-band IM3 against tone level and desensitisation against
+blocker level at tt and ss_cold, in doc/linearity_records.rst) and `make plots` (the
+layout picture and the datasheet plots). `make records` and `make plots` also need
 gnuplot 6 (Debian package gnuplot-nox).
 
 ## Configurations
@@ -120,9 +121,10 @@ gnuplot 6 (Debian package gnuplot-nox).
 | File | What it signs off |
 |---|---|
 | `signoff/ashen.toml` | the filter at five corners with the drawn biquad extracted and placed three times; includes the locked limits through `benches/ashen_schematic.toml` |
+| `signoff/ashen_silicon.toml` | the response of the filter at five corners on the silicon view of the drawn biquad (Magic's extraction less the met4-over-met3 coupling inside the MIMs, made by `layout/silicon_view.tcl`), with its own fc rows |
 | `signoff/ashen_biquad.toml` | one drawn biquad: DRC in KLayout and Magic, LVS, extraction, and its own centre-frequency row at tt, ss_hot and ff_cold |
 | `benches/ashen_schematic.toml` | the same benches and rows with every block from its schematic and wire-load estimates (the schematic column) |
-| `benches/crossings.toml` | the six crossing corners and the input common-mode bench used by `make crossings` |
+| `benches/crossings.toml`, `benches/crossings_silicon.toml` | the six crossing corners on both views, the input common-mode bench and the wake-up with IREF gated, used by `make crossings` |
 | `benches/records.toml`, `benches/plots.toml` | the transistor spot checks of `make records` and the plot decks of `make plots` |
 
 ## Layout of the repository
@@ -131,12 +133,12 @@ gnuplot 6 (Debian package gnuplot-nox).
 |---|---|
 | `xschem/` | leaf schematics and symbols: transconductor, capacitor array, hold switches, replica bias |
 | `spice/` | the biquad and the top level, as SPICE above the leaves |
-| `layout/` | Magic Tcl of the drawn biquad (one script a cell, shared drawing helpers and a batch driver), the LVS netlist writer and the KLayout picture script |
+| `layout/` | Magic Tcl of the drawn biquad (one script a cell, shared drawing helpers and a batch driver), the LVS netlist writer, the silicon-view script and the KLayout picture script |
 | `benches/` | one ngspice deck a bench, and the model bench `model.tcl`; `benches/include/` holds the shared fixture, trim search, operating-point check, measurements and the biquad fit |
 | `model/` | the real-number SystemVerilog model (one biquad, the cascade and its testbench) and the records script |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, the fit and the model (`tests/run.tcl`, `tests/fit.tcl`, `tests/model.tcl`, inputs in `tests/cases/`) and the planted faults (`tests/faults/`) |
-| `doc/` | the datasheet, the model records, design notes, the design review table, the plots and their scripts (`doc/plots/`) |
+| `tests/` | tests of the measurement code, the fit, the model, the silicon view and the make targets (`tests/run.tcl`, `tests/fit.tcl`, `tests/model.tcl`, `tests/silicon_view.tcl`, `tests/make_targets.tcl`, inputs in `tests/cases/`) and the planted faults (`tests/faults/`) |
+| `doc/` | the datasheet, the model and linearity records, design notes, the design review table, the plots and their scripts (`doc/plots/`) |
 | `.ci/run` | the CI entry point |
 
 Generated files (netlists, layout, simulation runs, reports) go to `build/`, which
