@@ -176,18 +176,19 @@ if {[catch {fit::fixed_capacitance $fc_code0 $fc_code15} cfix]} {
 }
 
 # ONE BIQUAD AT THE SAME CODE
-# Two tones on from the start at 15 MHz, 40 and 400 mVpp, leave the operating point and
-# the AC alone. The envelope of one biquad settles in about 0.4 us, and the 0.4 us window
-# then holds whole periods of 15 and 45 MHz. The change of the complex gain between the two
-# drives carries the cubic of the input cell (magnitude) and of the loop cells (mainly phase).
-set drives {small 0.02 large 0.2}
-foreach {drive amplitude} $drives {
-    set deck [string map [list %HEADER% $env(SIGNOFF_HEADER) %NETLIST% $env(SIGNOFF_NETLIST) \
-        %INCLUDE% $include_dir %CODE% $code %AMPLITUDE% $amplitude] {ASHEN model bench, one biquad at code %CODE%
+# An AC run gives the linear fit. Then two tones at the biquad's own centre, 40 and
+# 400 mVpp, on from the start, leave the operating point alone. The envelope of one
+# biquad settles in about 0.4 us, and the 0.4 us window holds whole periods of any
+# multiple of 2.5 MHz and its third harmonic. The change of the complex gain between the
+# two drives carries the cubic of the input cell (magnitude) and of the loop cells
+# (mainly phase), which is why the tone sits at the centre, where the phase is steepest.
+proc biquad_deck {name amplitude frequency body} {
+    global env include_dir code
+    set template [string map [list %BODY% $body] {ASHEN model bench, one biquad at code %CODE%
 
 .include %HEADER%
 .include %NETLIST%
-.param amp1=%AMPLITUDE% f1=15meg td1=0 amp2=0 f2=15meg
+.param amp1=%AMPLITUDE% f1=%FREQUENCY% td1=0 amp2=0 f2=15meg
 .param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
 .param code=%CODE%
 .include %INCLUDE%/fixture.spi
@@ -207,15 +208,44 @@ set opcheck_branches = 46
 .control
 echo "biquad_op_ok = $op_ok"
 echo "biquad_vcm = $&opcheck_cm"
+.endc
+%BODY%
+.end
+}]
+    write_file $name.sp [string map [list %HEADER% $env(SIGNOFF_HEADER) %NETLIST% $env(SIGNOFF_NETLIST) \
+        %INCLUDE% $include_dir %CODE% $code %AMPLITUDE% $amplitude %FREQUENCY% $frequency] $template]
+}
+
+# LINEAR FIT
+biquad_deck biquad_ac 0 15meg {.control
 save inp inn outp outn
 setplot new
 ac dec 200 1meg 100meg
 let biquad_h = (v(outp) - v(outn))/(v(inp) - v(inn))
 wrdata biquad_ac.txt biquad_h
+.endc}
+file delete biquad_ac.txt
+set biquad_ac [run_deck biquad_ac]
+if {[number $biquad_ac biquad_op_ok biquad_ac.sp] != 1} {
+    fail "biquad_ac.sp failed its operating-point check, see biquad_ac.log"
+}
+set vcm [number $biquad_ac biquad_vcm biquad_ac.sp]
+if {[catch {
+    set biquad_rows [fit::read_complex_table biquad_ac.txt]
+    set fitted [fit::biquad $biquad_rows]
+} message]} {
+    fail "biquad fit: $message"
+}
+set drive_hz [expr {2.5e6*max(2, round([dict get $fitted f0_hz]/2.5e6))}]
+
+# TWO DRIVES
+set drives {small 0.02 large 0.2}
+foreach {drive amplitude} $drives {
+    biquad_deck biquad_$drive $amplitude $drive_hz [string map [list %THIRD% [expr {3*$drive_hz}]] {.control
 set window_start = 0.4u
 set window_stop = 0.8u
 set window_tmax = 0.25n
-set window_freqs = ( 15e6 45e6 )
+set window_freqs = ( %FREQUENCY% %THIRD% )
 .endc
 .include %INCLUDE%/window.spi
 
@@ -235,11 +265,7 @@ echo "biquad_window_out_cos = $&biquad_out_cos"
 echo "biquad_window_out_sin = $&biquad_out_sin"
 let biquad_third = window_out[1]
 echo "biquad_third = $&biquad_third"
-.endc
-.end
-}]
-    write_file biquad_$drive.sp $deck
-    file delete biquad_ac.txt
+.endc}]
     set biquad($drive) [run_deck biquad_$drive]
     foreach key {biquad_op_ok biquad_window_ok} {
         if {[number $biquad($drive) $key biquad_$drive.sp] != 1} {
@@ -256,18 +282,10 @@ echo "biquad_third = $&biquad_third"
     }
     set gain($drive) [fit::complex_gain {*}$parts]
 }
-set vcm [number $biquad(large) biquad_vcm biquad_large.sp]
 set fundamental [number $biquad(large) biquad_window_out biquad_large.sp]
 set third [number $biquad(large) biquad_third biquad_large.sp]
 lassign [fit::gain_change $gain(large) $gain(small)] change_db change_deg
 
-# LINEAR FIT
-if {[catch {
-    set biquad_rows [fit::read_complex_table biquad_ac.txt]
-    set fitted [fit::biquad $biquad_rows]
-} message]} {
-    fail "biquad fit: $message"
-}
 if {[catch {fit::unit_ratio [file join $root spice ashen_biquad.spice] g4 g1} g4_ratio]} {
     fail $g4_ratio
 }
@@ -305,7 +323,7 @@ proc model_tones {name parameters args} {
     foreach line [split [string trim [read $handle]] \n] {
         if {[llength $line] != 4 || ![fit::is_number [lindex $line 2]] || ![fit::is_number [lindex $line 3]]} {
             close $handle
-            fail "model run $name: unparsed line '$line'"
+            error "model run $name: unparsed line '$line'"
         }
         dict set table [lindex $line 0] [lrange $line 2 3]
     }
@@ -320,7 +338,7 @@ proc stage_change {parameters amplitudes point} {
     set parameters [dict merge $parameters [dict create a3 [lindex $point 0] a3_loop [lindex $point 1]]]
     set result {}
     foreach drive {small large} {
-        set table [model_tones cubic_$drive $parameters +stages=1 +f1=15e6 +a1=[dict get $amplitudes $drive] \
+        set table [model_tones cubic_$drive $parameters +stages=1 +f1=$::drive_hz +a1=[dict get $amplitudes $drive] \
             +tsettle=2e-6 +tmeas=1e-6]
         lassign [dict get $table fund1] level phase
         set stage($drive) [list [expr {$level/[dict get $amplitudes $drive]*cos($phase*$fit::pi/180)}] \
@@ -330,7 +348,8 @@ proc stage_change {parameters amplitudes point} {
 }
 set amplitudes [dict create small $input_peak(small) large $input_peak(large)]
 if {[catch {
-    fit::newton2 [list stage_change $parameters $amplitudes] [list $change_db $change_deg] {0 0} {0.1 0.1} {0.002 0.02}
+    fit::newton2 [list stage_change $parameters $amplitudes] [list $change_db $change_deg] {0 0} {0.1 0.1} \
+        {0.002 0.02} {5 5}
 } cubic]} {
     fail "cubic fit: $cubic"
 }

@@ -92,14 +92,14 @@ Performance
 -----------
 
 Every row of the specification at the five corners of sign-off, from ``signoff run
-signoff/ashen.toml`` (extracted) and ``signoff run benches/ashen_schematic.toml
---only spec`` (schematic), both on commit c9151b5. Each cell gives the extracted
-figure first and the schematic one after the slash. The corners are tt (1.8 V,
-27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and
-ff_hot (1.98 V, 85 C), with the passives of the same process corner. Each is trimmed
-to its best code by the search below. Power is a row at tt only and the wake-up
-rows run at 85 C, so their tt, ss_hot and ff_hot columns are the tt, ss and ff
-processes at 85 C.
+signoff/ashen.toml`` (sign-off view, extracted) in %RUN%, with the centre frequency on
+the silicon view from ``signoff run signoff/ashen_silicon.toml`` in the same run. The
+corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold
+(1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with the passives of the same process
+corner. Each is trimmed to its best code by the search below. Power is a row at tt
+only and the wake-up rows run at 85 C, so their tt, ss_hot and ff_hot columns are
+the tt, ss and ff processes at 85 C. The schematic configuration was not run again
+on this array.
 
 .. list-table::
    :header-rows: 1
@@ -111,86 +111,93 @@ processes at 85 C.
      - ss_hot
      - ff_cold
      - ff_hot
-   * - Centre frequency at the best code (MHz)
+   * - Centre frequency at the best code, sign-off view (MHz)
      - 13.5 to 16.5
-     - 14.85 / 14.90
-     - 14.64 / 14.74
-     - 14.55 / 14.68
-     - 15.41 / 15.24
-     - 14.63 / 14.63
+     - 14.48
+     - 14.52
+     - 14.53
+     - 14.81
+     - 15.29
+   * - Centre frequency at the best code, silicon view (MHz)
+     - 14.1 to 15.9 (own)
+     - 14.97
+     - 14.89
+     - 14.88
+     - 15.46
+     - 14.75
    * - Attenuation of 1 MHz against 15 MHz (dB)
      - at least 40
-     - 73.87 / 73.84
-     - 75.75 / 75.81
-     - 75.45 / 75.58
-     - 73.42 / 73.13
-     - 71.21 / 71.14
+     - 73.13
+     - 75.49
+     - 75.43
+     - 72.49
+     - 72.24
    * - Input-referred noise, 10 to 20 MHz (uV rms)
      - at most 300 (stretch 200)
-     - 159.4 / 159.4
-     - 151.5 / 151.6
-     - 218.6 / 218.5
-     - 116.0 / 114.9
-     - 182.1 / 181.4
+     - 157.7
+     - 151.0
+     - 218.7
+     - 113.2
+     - 187.1
    * - HD3, 100 mVpp at 15 MHz (dBc)
      - at most -40
-     - -68.21 / -68.08
-     - -53.93 / -53.50
-     - -62.75 / -62.12
-     - -69.64 / -70.49
-     - -80.12 / -80.47
+     - -71.60
+     - -54.86
+     - -62.75
+     - -73.51
+     - -75.43
    * - Supply power, enabled (mW)
      - at most 3, tt
-     - 2.51 / 2.47
+     - 2.51
      - tt only
      - tt only
      - tt only
      - tt only
    * - Power-down current (uA)
      - at most 2 (stretch 0.5)
-     - 0.197 / 0.197
-     - 0.166 / 0.166
-     - 0.156 / 0.156
-     - 0.253 / 0.253
-     - 0.240 / 0.240
+     - 0.197
+     - 0.166
+     - 0.156
+     - 0.253
+     - 0.240
    * - Wake-up after 1 ms of power-down at 85 C (us)
      - at most 2
-     - 0.167 / 0.167
+     - 0.167
      - 85 C only
-     - 0.183 / 0.183
+     - 0.200
      - 85 C only
-     - 0.183 / 0.133
+     - 0.167
    * - Two-tone selectivity, 1 and 15 MHz (dB)
      - at least 40
-     - 73.55 / 73.52
-     - 76.01 / 76.28
-     - 75.25 / 75.50
-     - 73.17 / 72.86
-     - 70.91 / 70.83
+     - 72.77
+     - 75.83
+     - 75.26
+     - 72.22
+     - 71.88
    * - Replica loop phase margin (deg)
      - at least 45
-     - 69.7 / 67.9
-     - 77.6 / 76.5
-     - 71.8 / 70.3
-     - 68.0 / 66.0
-     - 64.1 / 61.9
+     - 69.6
+     - 77.6
+     - 71.7
+     - 67.9
+     - 63.9
    * - Common-mode return ratio
      - at most 0.5
-     - 0.171 / 0.171
-     - 0.023 / 0.023
-     - 0.131 / 0.130
-     - 0.182 / 0.181
-     - 0.308 / 0.309
+     - 0.171
+     - 0.023
+     - 0.131
+     - 0.182
+     - 0.308
    * - Start-up after a 100 ns supply ramp (us)
      - at most 10
-     - 0.69 / 0.65
-     - 0.82 / 0.77
-     - 1.01 / 0.96
-     - 0.54 / 0.51
-     - 0.66 / 0.61
+     - 0.70
+     - 0.83
+     - 1.01
+     - 0.54
+     - 0.66
    * - Output common mode minus VDD/2, 20 samples, 3 sigma (mV)
      - reported, tt
-     - -25.0 / -25.3
+     - -24.6
      - tt only
      - tt only
      - tt only
@@ -230,22 +237,69 @@ Response and trim
 
 .. image:: ashen_fc_code.png
 
-The array steps fc by 4 to 14% a code, finest at the high codes. The trim used by
+The array steps fc by 5 to 16% a code, finest at the high codes. The trim used by
 every bench steps the code from 0 to 15, runs an AC analysis at each, takes fc as
 the geometric mean of the -3 dB edges about the peak, and keeps the code whose fc
 is nearest 15 MHz. A receiver can run the same search with a tone or a noise
-measurement at its output. At tt the search picks code 5 (14.85 MHz, extracted).
+measurement at its output. At tt the search picks code 5 (%FC_TT%).
 
-fc at a fixed code follows the supply, because gm does. At tt and code 5
-(``make crossings`` on commit 0cd912d, whose circuits commit c9151b5 leaves
-unchanged), fc is 11.06 MHz at 1.62 V, 14.85 MHz at 1.8 V and 18.29 MHz at
-1.98 V, and the best codes at 1.62 and 1.98 V are 2 and 8. A trim holds only at
-the supply where it was made, so the code must be searched again after a supply
-change: near 1.8 V, fc moves by about 1% for 7 mV.
+Two extraction views of the drawn biquad are kept. The sign-off view is Magic's
+extraction, which counts about 17.5 fF of met4 over met3 inside every MIM unit that
+the MIM's top plate shields in silicon and its model already holds. The silicon view
+is the same netlist without that term (``layout/silicon_view.tcl``). It reads 2 to
+4% higher in fc. The array is placed between the two views: at every corner the best
+code is within 6% of 15 MHz on both.
 
-Mismatch moves fc as well. Over 20 fixed-seed samples at tt, fc at code 5 ranged
-from 14.49 to 15.54 MHz untrimmed, and the three stages' w0 differed by 1.39% at
-worst (same run). The trim is made on the whole filter, so it takes out the
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code, fc, sign-off view (MHz)
+     - Code, fc, silicon view (MHz)
+     - fc at codes 0 and 15, sign-off view (MHz)
+     - Largest step
+%VIEWTABLE%
+
+From %VIEWRUN%. The largest step is the largest fc(k)/fc(k+1) - 1. The range
+falls short of covering 15 MHz with margin at both ends: ss_hot reads %SSHOT0% MHz at
+code 0 on the sign-off view and ff_cold %FFCOLD15% MHz at code 15 on the silicon view.
+A binary array's range is 1 + 15 times its first step, and the first step is held
+under 16% so that a nearest-code search stays within 10%. The best code is within
+6% at the six crossing corners too (``make crossings``, commit d6baa76).
+
+fc at a fixed code follows supply and temperature, because gm does. At tt and
+code 5, the code trimmed at 1.8 V and 27 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - fc at code 5 (MHz)
+     - Best code
+   * - 1.62 V, 27 C
+     - %V162%
+   * - 1.8 V, 27 C
+     - %V180%
+   * - 1.98 V, 27 C
+     - %V198%
+   * - 1.8 V, -40 C
+     - 17.61
+     - 7 (15.06 MHz)
+   * - 1.8 V, 85 C
+     - 12.60
+     - 3 (15.18 MHz)
+
+From ``signoff sim signoff/ashen.toml response --corner tt --samples 0`` with
+``--at temp=-40,27,85`` on commit 5b37e09 and %SUPPLYRUN% (sign-off view). A trim
+holds only at the supply and temperature where it was made. Near 1.8 V and 27 C fc
+moves by about %PERMV% for 10 mV and 0.3% a kelvin, so at 85 C a code trimmed at
+27 C is 13% low and at -40 C 22% high, beyond the 10% of the specification. The code must be searched
+again after a supply or temperature change; a later release adds that search on
+chip.
+
+Mismatch moves fc as well. Over 20 fixed-seed samples at tt on the array before its
+resize, fc at code 5 ranged from 14.49 to 15.54 MHz untrimmed, and the three stages'
+w0 differed by 1.39% at worst (``make crossings`` on commit 0cd912d). The trim is made on the whole filter, so it takes out the
 common part.
 
 Wake-up
@@ -263,10 +317,20 @@ after 0.026 us. Vp drifts from 0.871 V to 0.805 V during the hold, is back near
 0.87 V within about 0.05 us of release and settles over the next 0.5 us, which the
 signal does not wait for.
 
-At 85 C the wake-up is 0.167 us on the tt process, 0.183 us on ss and 0.183 us on
-ff (extracted sign-off run above), against the specification's 2 us. Since every
-node is parked near its operating point, the wake-up is set by the filter's own
-envelope time constant, about 40 ns a biquad.
+At 85 C the wake-up is %WAKE% (%RUN%), against the specification's 2 us. Since
+every node is parked near its operating point, the wake-up is set by the filter's
+own envelope time constant, about 40 ns a biquad.
+
+The macro sinks IREF in power-down as well: the bias amplifier's mirror input is a
+diode-connected NMOS with no switch, so 10 uA flows from the reference while PD is
+high, although the amplifier's tail is off. The power-down row excludes it, as the
+specification asks. A system can cut its reference with PD. With IREF switched off
+by PD and back at release with the same 1 ns edge, the wake-up at 85 C on the tt
+process is 0.167 us and Vp is 0.806 V before release, the same as with IREF on
+(``signoff sim benches/crossings.toml wakeup_gated --corner tt --samples 0 --at
+temp=85`` on the circuits of commit 16867c2, code 3). The reference must be back
+within a few tens of nanoseconds of release for that to hold, since the bias loop
+restarts from it; a slower reference was not run.
 
 Noise
 -----
@@ -437,74 +501,57 @@ Model
 -----
 
 The real-number SystemVerilog model (model/) has the macro's pins in real and logic
-form: inp, inn, outp, outn, pd and d[3:0]. Each of its three biquads is a lossy
-bandpass with w0, Q, centre gain and the transmission zero, bilinear at 1 ns and
-pre-warped at w0, with an input cubic a3 for compression. The parameters come from
-a file per corner and code, written by the model bench from the extracted biquad at
-the filter's trimmed code. At other codes w0 scales by the capacitance ratio, with
-Q and gain held. In power-down the outputs sit at the common mode and the biquads
-restart from rest at release, so the model's wake-up is the filter's envelope
-alone. It builds warning-free in Icarus (``iverilog -g2012``) and Verilator.
+form: inp, inn, outp, outn, pd and d[3:0]. Each of its three biquads is the
+two-integrator loop of the circuit, with the input cell's cubic a3 and a cubic
+a3_loop on every loop cell, integrated by the trapezoidal rule at 1 ns with the step
+pre-warped at w0. Its small-signal response is the lossy bandpass with w0, Q, centre
+gain and the transmission zero. The parameters come from a file per corner and code,
+written by the model bench from the extracted biquad at the filter's trimmed code:
+the linear part from an AC fit, the two cubics from the biquad's complex gain at 40
+and 400 mVpp. At other codes w0 scales by the capacitance ratio, with Q and gain
+held. In power-down the outputs sit at the common mode and the biquads restart from
+rest at release, so the model's wake-up is the filter's envelope alone. It builds
+warning-free in Icarus (``iverilog -g2012``) and Verilator.
 
-Agreement with the extracted filter at its trimmed code, from ``signoff sim
-signoff/ashen.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0``
-on commit 1f6e0b9:
+Agreement with the extracted filter, from %RUN%. The IM3 and desensitisation of the
+model are predictions: nothing is fitted to the two-tone or blocker runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Code
-     - fc, model / filter (MHz)
-     - Centre gain, model / filter (dB)
      - Gain error (dB, at most 0.5)
      - fc error (%, at most 3)
-   * - tt
-     - 5
-     - 14.913 / 14.848
-     - 2.629 / 2.446
-     - 0.183
-     - 0.438
-   * - ss_cold
-     - 1
-     - 14.773 / 14.637
-     - 3.575 / 3.347
-     - 0.228
-     - 0.930
-   * - ss_hot
-     - 0
-     - 14.696 / 14.549
-     - 3.392 / 3.124
-     - 0.268
-     - 1.012
-   * - ff_cold
-     - 15
-     - 15.427 / 15.408
-     - 2.293 / 2.176
-     - 0.117
-     - 0.126
-   * - ff_hot
-     - 8
-     - 14.664 / 14.634
-     - 1.620 / 1.481
-     - 0.138
-     - 0.202
+     - IM3, model / filter (dBc)
+     - IM3 error (dB, at most 3)
+     - Desense, model / filter (dB)
+     - Gain and fc error at code 0
+     - Gain and fc error at code 15
+%MODELTABLE%
 
-The model reads 0.1 to 0.3 dB high and up to 1% high in fc. Most of that gap is
-already there between one biquad on the bench's 0.5 pF and the cascade, where
-biquads 1 and 2 drive the next stage. Its a3 is fitted to the biquad's compression at 400 mVpp, so the model gives
-compression within 0.5 dB of the transistors at 400 mVpp but misses the in-band
-two-tone products by 15 to 36 dB (see Linearity). Use it for the response, the tuning
-and the envelope, not for intermodulation.
+Use it for the response, the tuning, the envelope, and in-band products and blockers
+up to the levels of the linearity rows. At codes 0 and 15 its gain errs by up to
+%GAINENDS% dB, since it holds Q and gain from the trimmed code; we have not traced
+which part of the filter moves them.
 
 Limits of this release
 ----------------------
 
-* The noise stretch row (200 uV rms) is missed at ss_hot, with 218.6 uV rms
+* In-band IM3 of two 50 mVpp tones misses -30 dBc at ss_cold (%IM3SSCOLD% dBc), and a
+  300 mVpp blocker at 1 MHz costs %DESSSCOLD% dB there against 1 dB. Both are rows of
+  our own, beyond the specification, and stay on the pending list with three
+  attempts each in the design notes.
+* The array's range misses covering 15 MHz with 3% to spare at both ends, since its
+  first step is held under 16% (Response and trim). The best code is within 6% at
+  every corner on both views.
+* The noise stretch row (200 uV rms) is missed at ss_hot, with %NOISE% uV rms
   extracted.
 * Each biquad's gain is +0.45 to +1.18 dB against the plan's 0 to +1 dB, above it at
   the slow corners. Three attempts are recorded in the design notes.
 * The three stages' w0 can differ by up to 1.39% under mismatch, above the 1% the
-  plan kept for stage mismatch.
-* The trim is not automatic. A later release adds the search at wake-up against the
-  reference clock.
+  plan kept for stage mismatch, and stage 3 peaks 0.9 to 2.0% above stages 1 and 2
+  at tt and the slow corners, since the MIM dummies of stages 1 and 2 follow the MIM
+  corner and the 0.5 pF bench load does not.
+* The trim is not automatic, and a code holds only at its own supply and
+  temperature. A later release adds the search on chip against the reference clock.

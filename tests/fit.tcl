@@ -127,7 +127,7 @@ proc known_pair {point} {
 }
 set problems {}
 set root_point {-0.7 1.3}
-if {[catch {fit::newton2 known_pair [known_pair $root_point] {0 0} {1e-6 1e-6} {1e-12 1e-12}} found]} {
+if {[catch {fit::newton2 known_pair [known_pair $root_point] {0 0} {1e-6 1e-6} {1e-12 1e-12} {10 10}} found]} {
     lappend problems "solver failed: $found"
 } else {
     lappend problems {*}[near x [lindex $found 0] -0.7 1e-6] {*}[near y [lindex $found 1] 1.3 1e-6]
@@ -136,8 +136,23 @@ proc flat_pair {point} {
     lassign $point x y
     return [list [expr {$x + $y}] [expr {2*($x + $y)}]]
 }
-if {![catch {fit::newton2 flat_pair {1 3} {0 0} {1e-3 1e-3} {1e-9 1e-9}}]} {
+if {![catch {fit::newton2 flat_pair {1 3} {0 0} {1e-3 1e-3} {1e-9 1e-9} {10 10}}]} {
     lappend problems "a singular map was solved"
+}
+# A map that fails beyond |x| = 1.5, where the first step from the start lands even
+# when cut to the limit of 2, so the step must be halved: the root at x = 1 must still
+# be found.
+proc walled_pair {point} {
+    lassign $point x y
+    if {abs($x) > 1.5} {
+        error "diverged at $x"
+    }
+    return [list [expr {$x*$x*$x}] [expr {$y}]]
+}
+if {[catch {fit::newton2 walled_pair {1 0.5} {0.2 0} {1e-6 1e-6} {1e-10 1e-10} {2 2} 40} found]} {
+    lappend problems "walled map: $found"
+} else {
+    lappend problems {*}[near "walled x" [lindex $found 0] 1.0 1e-6] {*}[near "walled y" [lindex $found 1] 0.5 1e-6]
 }
 report fit_newton $problems
 

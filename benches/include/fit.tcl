@@ -364,15 +364,18 @@ proc fit::gain_change {large small} {
 
 # Solves command(x) = target for two unknowns by Newton's method with a forward-difference
 # Jacobian. command takes {x1 x2} and returns {y1 y2}; steps are the differences and
-# tolerances the accepted residuals, a component each.
-proc fit::newton2 {command target start steps tolerances {iterations 8}} {
+# tolerances the accepted residuals, a component each. A step is shortened to at most
+# limits, a component each, and halved while command fails at its end (a model that
+# diverges there), up to six times.
+proc fit::newton2 {command target start steps tolerances limits {iterations 12}} {
     set x $start
-    for {set pass 0} {$pass < $iterations} {incr pass} {
-        set y [{*}$command $x]
+    set y [{*}$command $x]
+    for {set pass 0} {$pass <= $iterations} {incr pass} {
         set residual [lmap value $y goal $target {expr {$value - $goal}}]
         if {abs([lindex $residual 0]) <= [lindex $tolerances 0] && abs([lindex $residual 1]) <= [lindex $tolerances 1]} {
             return $x
         }
+        if {$pass == $iterations} break
         set jacobian {}
         foreach index {0 1} {
             set moved $x
@@ -388,8 +391,25 @@ proc fit::newton2 {command target start steps tolerances {iterations 8}} {
             error "Newton step with a singular Jacobian at {$x}"
         }
         lassign $residual r1 r2
-        set x [list [expr {[lindex $x 0] - ($j22*$r1 - $j12*$r2)/$det}] \
-            [expr {[lindex $x 1] - ($j11*$r2 - $j21*$r1)/$det}]]
+        set delta [list [expr {-($j22*$r1 - $j12*$r2)/$det}] [expr {-($j11*$r2 - $j21*$r1)/$det}]]
+        set shrink 1.0
+        foreach value $delta limit $limits {
+            if {abs($value)*$shrink > $limit} {
+                set shrink [expr {$limit/abs($value)}]
+            }
+        }
+        for {set halving 0} {1} {incr halving} {
+            set trial [lmap value $x change $delta {expr {$value + $shrink*$change}}]
+            if {![catch {{*}$command $trial} found]} {
+                break
+            }
+            if {$halving == 6} {
+                error "no Newton step from {$x} stays where the command runs: $found"
+            }
+            set shrink [expr {$shrink/2.0}]
+        }
+        set x $trial
+        set y $found
     }
     error "no solution within $iterations Newton steps, residual {$residual} at {$x}"
 }
