@@ -92,7 +92,7 @@ Performance
 -----------
 
 Every row of the specification at the five corners of sign-off, from ``signoff run
-signoff/ashen.toml`` (sign-off view, extracted) in %RUN%, with the centre frequency on
+signoff/ashen.toml`` (sign-off view, extracted) in the CI run on commit 9c322d7, with the centre frequency on
 the silicon view from ``signoff run signoff/ashen_silicon.toml`` in the same run. The
 corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold
 (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with the passives of the same process
@@ -241,7 +241,7 @@ The array steps fc by 5 to 16% a code, finest at the high codes. The trim used b
 every bench steps the code from 0 to 15, runs an AC analysis at each, takes fc as
 the geometric mean of the -3 dB edges about the peak, and keeps the code whose fc
 is nearest 15 MHz. A receiver can run the same search with a tone or a noise
-measurement at its output. At tt the search picks code 5 (%FC_TT%).
+measurement at its output. At tt the search picks code 5 (14.48 MHz on the sign-off view, 14.97 MHz on the silicon view).
 
 Two extraction views of the drawn biquad are kept. The sign-off view is Magic's
 extraction, which counts about 17.5 fF of met4 over met3 inside every MIM unit that
@@ -258,11 +258,35 @@ code is within 6% of 15 MHz on both.
      - Code, fc, silicon view (MHz)
      - fc at codes 0 and 15, sign-off view (MHz)
      - Largest step
-%VIEWTABLE%
+   * - tt
+     - 5, 14.48
+     - 5, 14.97
+     - 25.33 / 7.83
+     - 0.152
+   * - ss_cold
+     - 1, 14.52
+     - 1, 14.89
+     - 16.83 / 5.04
+     - 0.159
+   * - ss_hot
+     - 0, 14.53
+     - 0, 14.88
+     - 14.53 / 4.35
+     - 0.159
+   * - ff_cold
+     - 15, 14.81
+     - 15, 15.46
+     - 46.18 / 14.81
+     - 0.144
+   * - ff_hot
+     - 7, 15.29
+     - 8, 14.75
+     - 30.45 / 9.76
+     - 0.144
 
-From %VIEWRUN%. The largest step is the largest fc(k)/fc(k+1) - 1. The range
-falls short of covering 15 MHz with margin at both ends: ss_hot reads %SSHOT0% MHz at
-code 0 on the sign-off view and ff_cold %FFCOLD15% MHz at code 15 on the silicon view.
+From the CI run on commit 9c322d7 (response bench of signoff/ashen.toml and signoff/ashen_silicon.toml). The largest step is the largest fc(k)/fc(k+1) - 1. The range
+falls short of covering 15 MHz with margin at both ends: ss_hot reads 14.53 MHz at
+code 0 on the sign-off view and ff_cold 15.46 MHz at code 15 on the silicon view.
 A binary array's range is 1 + 15 times its first step, and the first step is held
 under 16% so that a nearest-code search stays within 10%. The best code is within
 6% at the six crossing corners too (``make crossings``, commit d6baa76).
@@ -277,11 +301,14 @@ code 5, the code trimmed at 1.8 V and 27 C:
      - fc at code 5 (MHz)
      - Best code
    * - 1.62 V, 27 C
-     - %V162%
+     - 10.79
+     - 2 (14.52 MHz)
    * - 1.8 V, 27 C
-     - %V180%
+     - 14.48
+     - 5 (14.48 MHz)
    * - 1.98 V, 27 C
-     - %V198%
+     - 17.85
+     - 7 (15.26 MHz)
    * - 1.8 V, -40 C
      - 17.61
      - 7 (15.06 MHz)
@@ -290,11 +317,11 @@ code 5, the code trimmed at 1.8 V and 27 C:
      - 3 (15.18 MHz)
 
 From ``signoff sim signoff/ashen.toml response --corner tt --samples 0`` with
-``--at temp=-40,27,85`` on commit 5b37e09 and %SUPPLYRUN% (sign-off view). A trim
+``--at temp=-40,27,85`` on commit 5b37e09 and ``--at vdd=1.62,1.8,1.98`` on commit 9c322d7 (sign-off view). A trim
 holds only at the supply and temperature where it was made. Near 1.8 V and 27 C fc
-moves by about %PERMV% for 10 mV and 0.3% a kelvin, so at 85 C a code trimmed at
+moves by about 1.4% for 10 mV and 0.3% a kelvin, so at 85 C a code trimmed at
 27 C is 13% low and at -40 C 22% high, beyond the 10% of the specification. The code must be searched
-again after a supply or temperature change; a later release adds that search on
+again after a supply or temperature change, and a later release adds that search on
 chip.
 
 Mismatch moves fc as well. Over 20 fixed-seed samples at tt on the array before its
@@ -317,7 +344,7 @@ after 0.026 us. Vp drifts from 0.871 V to 0.805 V during the hold, is back near
 0.87 V within about 0.05 us of release and settles over the next 0.5 us, which the
 signal does not wait for.
 
-At 85 C the wake-up is %WAKE% (%RUN%), against the specification's 2 us. Since
+At 85 C the wake-up is 0.167 us on the tt process, 0.200 us on ss and 0.167 us on ff (the CI run on commit 9c322d7), against the specification's 2 us. Since
 every node is parked near its operating point, the wake-up is set by the filter's
 own envelope time constant, about 40 ns a biquad.
 
@@ -368,17 +395,29 @@ corners on the sign-off view (extracted):
    * - In-band IM3 (dBc)
      - 14.5 and 15.5 MHz, 50 mVpp each
      - at most -30
-     - %IM3%
+     - -41.38
+     - -25.66
+     - -34.67
+     - -45.24
+     - -50.12
    * - Desensitisation (dB)
      - 20 mVpp at 15 MHz beside 300 mVpp at 1 MHz
      - at most 1
-     - %DES%
+     - 0.52
+     - 3.1
+     - 0.98
+     - 0.33
+     - 0.17
    * - Out-of-band IIP3 (dBV peak)
      - 27 and 39 MHz, 200 mVpp each, product at 15 MHz
      - reported
-     - %IIP3%
+     - -1.26
+     - -7.5
+     - -3.45
+     - 0.24
+     - 2.55
 
-From %RUN%. The IM3 figure is the larger of the two products (13.5 and 16.5 MHz),
+From the CI run on commit 9c322d7. The IM3 figure is the larger of the two products (13.5 and 16.5 MHz),
 each against its neighbouring tone at the output. IIP3 is the blockers' intercept
 referred to the input by the filter's own 15 MHz gain.
 
@@ -417,7 +456,7 @@ IM3 grows by 2 dB for each dB of level, so at ss_cold the products reach -30 dBc
 about %IM3LEVEL% mVpp a tone. Keep the in-band sum below that at the slow and cold
 corners, and blockers at 1 MHz below about %DESLEVEL% mVpp where a loss of 1 dB
 matters. With the specification's single 100 mVpp tone the filter compresses by at
-most %COMP% dB and HD3 is at most %HD3% dBc (%RUN%).
+most 0.07 dB and HD3 is at most -54.86 dBc (the CI run on commit 9c322d7).
 
 .. image:: ashen_compression.png
 
@@ -513,7 +552,7 @@ held. In power-down the outputs sit at the common mode and the biquads restart f
 rest at release, so the model's wake-up is the filter's envelope alone. It builds
 warning-free in Icarus (``iverilog -g2012``) and Verilator.
 
-Agreement with the extracted filter, from %RUN%. The IM3 and desensitisation of the
+Agreement with the extracted filter, from the CI run on commit 9c322d7. The IM3 and desensitisation of the
 model are predictions: nothing is fitted to the two-tone or blocker runs.
 
 .. list-table::
@@ -538,14 +577,14 @@ which part of the filter moves them.
 Limits of this release
 ----------------------
 
-* In-band IM3 of two 50 mVpp tones misses -30 dBc at ss_cold (%IM3SSCOLD% dBc), and a
-  300 mVpp blocker at 1 MHz costs %DESSSCOLD% dB there against 1 dB. Both are rows of
+* In-band IM3 of two 50 mVpp tones misses -30 dBc at ss_cold (-25.66 dBc), and a
+  300 mVpp blocker at 1 MHz costs 3.1 dB there against 1 dB. Both are rows of
   our own, beyond the specification, and stay on the pending list with three
   attempts each in the design notes.
 * The array's range misses covering 15 MHz with 3% to spare at both ends, since its
   first step is held under 16% (Response and trim). The best code is within 6% at
   every corner on both views.
-* The noise stretch row (200 uV rms) is missed at ss_hot, with %NOISE% uV rms
+* The noise stretch row (200 uV rms) is missed at ss_hot, with 218.7 uV rms
   extracted.
 * Each biquad's gain is +0.45 to +1.18 dB against the plan's 0 to +1 dB, above it at
   the slow corners. Three attempts are recorded in the design notes.

@@ -624,6 +624,122 @@ The same target also ran:
 Five-corner table
 -----------------
 
+Resized array, both views
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the CI run of ``.ci/run`` on commit 9c322d7 (fresh clone, empty HOME):
+``signoff run signoff/ashen.toml`` for the sign-off view (the extracted biquad three
+times, the replica bias from its schematic) and ``signoff run
+signoff/ashen_silicon.toml`` for fc on the silicon view. Power at tt is 2.51 mW, the
+output common mode over 20 mismatch samples at tt is -24.6 mV at 3 sigma, and the
+wake-up at 85 C is 0.167, 0.200 and 0.167 us on the tt, ss and ff processes. The
+compression at 100 mVpp is at most 0.07 dB (ss_cold). The IM3, desense and IIP3
+columns are the rows of our own (Linearity and blockers).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code, sign-off / silicon
+     - fc sign-off (MHz)
+     - fc silicon (MHz)
+     - Attenuation (dB)
+     - Noise (uV rms)
+     - HD3 (dBc)
+     - Power-down (uA)
+     - Selectivity (dB)
+     - Phase margin (deg)
+     - Return ratio
+     - Start-up (us)
+     - IM3 (dBc)
+     - Desense (dB)
+     - IIP3 (dBV)
+   * - tt
+     - 5 / 5
+     - 14.48
+     - 14.97
+     - 73.13
+     - 157.7
+     - -71.6
+     - 0.197
+     - 72.77
+     - 69.6
+     - 0.171
+     - 0.70
+     - -41.38
+     - 0.52
+     - -1.26
+   * - ss_cold
+     - 1 / 1
+     - 14.52
+     - 14.89
+     - 75.49
+     - 151.0
+     - -54.86
+     - 0.166
+     - 75.83
+     - 77.6
+     - 0.023
+     - 0.83
+     - -25.66
+     - 3.1
+     - -7.5
+   * - ss_hot
+     - 0 / 0
+     - 14.53
+     - 14.88
+     - 75.43
+     - 218.7
+     - -62.75
+     - 0.156
+     - 75.26
+     - 71.7
+     - 0.131
+     - 1.01
+     - -34.67
+     - 0.98
+     - -3.45
+   * - ff_cold
+     - 15 / 15
+     - 14.81
+     - 15.46
+     - 72.49
+     - 113.2
+     - -73.51
+     - 0.253
+     - 72.22
+     - 67.9
+     - 0.182
+     - 0.54
+     - -45.24
+     - 0.33
+     - 0.24
+   * - ff_hot
+     - 7 / 8
+     - 15.29
+     - 14.75
+     - 72.24
+     - 187.1
+     - -75.43
+     - 0.240
+     - 71.88
+     - 63.9
+     - 0.308
+     - 0.66
+     - -50.12
+     - 0.17
+     - 2.55
+
+Model agreement in the same run is in the Model section of the datasheet.
+
+Before the resize
+~~~~~~~~~~~~~~~~~
+
+The tables below are from commit c9151b5, before the array was resized and the row
+redrawn. The cell, the biquad and the replica bias are the same since, so the unit
+gm, branch current, Vp and stage Q still hold; the codes and fc do not.
+
+
 The schematic rows are from ``signoff run benches/ashen_schematic.toml --only spec``
 (every block from its schematic, with the drawn parasitics as wire-load estimates)
 and the extracted rows from ``signoff run signoff/ashen.toml`` (the extracted biquad

@@ -10,9 +10,12 @@ array at each integrator node. In power-down the cells are cut off by headers an
 footers while Vp and every integrator node are held near their operating points, so
 the filter is back within about 0.2 us of release. One biquad with its two arrays
 and hold switches is drawn in Magic, and the filter is signed off with that
-biquad extracted and placed three times. A real-number SystemVerilog model of the
-cascade is fitted to the extracted biquad at each corner and compared with the
-filter in sign-off. The datasheet is doc/datasheet.rst.
+biquad extracted and placed three times, both on Magic's extraction (the sign-off
+view) and on the same netlist without the met4-over-met3 capacitance that Magic
+counts inside the MIMs (the silicon view). A real-number SystemVerilog model of the
+cascade, with a cubic on its input and loop cells, is fitted to the extracted biquad
+at each corner and compared with the filter in sign-off, including its in-band
+intermodulation and desensitisation. The datasheet is doc/datasheet.rst.
 
 The technique is that of "A CMOS 15 MHz, 2.6 mW, sixth-order bandpass Gm-C filter"
 (Yoo, Jung and Kim, Journal of the Korean Institute of Electronics Engineers, 1997,
@@ -47,45 +50,54 @@ The subcircuit is `ashen VDD VSS INP INN OUTP OUTN IREF PD D0 D1 D2 D3`.
 
 ## Results
 
-The extracted figures come from `signoff run signoff/ashen.toml` in the CI run
-(`.ci/run` in a fresh clone) on commit 2f1e24b, which ended in SIGNOFF PASS, with
-the drawn biquad extracted (capacitance only) and placed three times and the
-replica bias simulated from its schematic. signoff's own table calls these "on the
-schematic", because the replica bias has no layout. Every row but the two model
-rows read the same as the run on commit c9151b5, whose circuits are unchanged. The
-schematic figures come from `signoff run benches/ashen_schematic.toml --only spec`
-on commit c9151b5, with every block from its schematic and the drawn parasitics as
-wire-load estimates.
-The worst corner is named. The benches drive the filter through 1 kOhm a side and
-load each output with 0.5 pF.
+The figures come from the CI run (`.ci/run` in a fresh clone with an empty HOME) on
+commit 9c322d7: `signoff run signoff/ashen.toml` on the sign-off view (the drawn
+biquad extracted, capacitance only, and placed three times, the replica bias from
+its schematic), which ended in SIGNOFF OPEN with only the two linearity rows of our
+own open, and `signoff run signoff/ashen_silicon.toml` on the silicon view, which
+ended in SIGNOFF PASS. signoff's own table calls these "on the schematic", because
+the replica bias has no layout. The worst corner is named. The benches drive the
+filter through 1 kOhm a side and load each output with 0.5 pF. The schematic
+configuration was not run again on the resized array.
 
-| Row | Limit | Extracted, worst | Schematic, worst | Corner |
-|---|---|---|---|---|
-| Centre frequency at the best code | 13.5 to 16.5 MHz | 14.55 to 15.41 MHz | 14.63 to 15.24 MHz | ss_hot, ff_cold |
-| Attenuation of 1 MHz | at least 40 dB | 71.21 dB | 71.14 dB | ff_hot |
-| Input-referred noise, 10 to 20 MHz | at most 300 uV rms (stretch 200) | 218.6 uV rms | 218.5 uV rms | ss_hot |
-| HD3, 100 mVpp at 15 MHz | at most -40 dBc | -53.93 dBc | -53.5 dBc | ss_cold |
-| Supply power, enabled | at most 3 mW | 2.51 mW | 2.47 mW | tt |
-| Power-down current | at most 2 uA (stretch 0.5) | 0.253 uA | 0.253 uA | ff_cold |
-| Wake-up after 1 ms of power-down at 85 C | at most 2 us | 0.183 us | 0.183 us | ss_hot |
-| Selectivity of a 1 MHz plus 15 MHz two-tone transient | at least 40 dB | 70.91 dB | 70.83 dB | ff_hot |
-| Replica loop phase margin | at least 45 deg | 64.1 deg | 61.9 deg | ff_hot |
-| Common-mode return ratio of the biquad loop | at most 0.5 | 0.308 | 0.309 | ff_hot |
-| Start-up after a 100 ns supply ramp | at most 10 us | 1.01 us | 0.96 us | ss_hot |
-| Output common mode minus VDD/2, 20 mismatch samples, 3 sigma | reported | -25.0 mV | -25.3 mV | tt |
-| Whole filter at tt, two-tone selectivity | at least 40 dB | 73.55 dB | 73.52 dB | tt |
-| Biquad centre frequency at its own best code (signoff/ashen_biquad.toml) | 13.5 to 16.5 MHz | 14.70 to 15.42 MHz | not run | ss_hot, ff_cold |
-| Model against transistors, centre gain | at most 0.5 dB | 0.268 dB | not run | ss_hot |
-| Model against transistors, centre frequency | at most 3% | 1.012% | not run | ss_hot |
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| Centre frequency at the best code, sign-off view | 13.5 to 16.5 MHz | 14.48 to 15.29 MHz | tt, ff_hot |
+| Centre frequency at the best code, silicon view (own row) | 14.1 to 15.9 MHz | 14.75 to 15.46 MHz | ff_hot, ff_cold |
+| Attenuation of 1 MHz | at least 40 dB | 72.24 dB | ff_hot |
+| Input-referred noise, 10 to 20 MHz | at most 300 uV rms (stretch 200) | 218.7 uV rms | ss_hot |
+| HD3, 100 mVpp at 15 MHz | at most -40 dBc | -54.86 dBc | ss_cold |
+| Supply power, enabled | at most 3 mW | 2.51 mW | tt |
+| Power-down current | at most 2 uA (stretch 0.5) | 0.253 uA | ff_cold |
+| Wake-up after 1 ms of power-down at 85 C | at most 2 us | 0.200 us | ss_hot |
+| Selectivity of a 1 MHz plus 15 MHz two-tone transient | at least 40 dB | 71.88 dB | ff_hot |
+| Replica loop phase margin | at least 45 deg | 63.9 deg | ff_hot |
+| Common-mode return ratio of the biquad loop | at most 0.5 | 0.308 | ff_hot |
+| Start-up after a 100 ns supply ramp | at most 10 us | 1.01 us | ss_hot |
+| Output common mode minus VDD/2, 20 mismatch samples, 3 sigma | reported | -24.6 mV | tt |
+| Whole filter at tt, two-tone selectivity | at least 40 dB | 72.77 dB | tt |
+| Model against transistors, centre gain | at most 0.5 dB | %MG% | %MGC% |
+| Model against transistors, centre frequency | at most 3% | %MF% | %MFC% |
+| In-band IM3, two 50 mVpp tones at 14.5 and 15.5 MHz (own row) | at most -30 dBc | -25.66 dBc, open | ss_cold |
+| Desensitisation by a 300 mVpp blocker at 1 MHz (own row) | at most 1 dB | 3.10 dB, open | ss_cold |
+| Out-of-band IIP3, 27 and 39 MHz blockers (own row) | reported | -7.50 dBV | ss_cold |
+| Model against transistors, in-band IM3 (own row) | at most 3 dB | %MI% | %MIC% |
+| Model against transistors, desensitisation (own row) | reported | %MD% | %MDC% |
+| Biquad centre frequency at its own best code (signoff/ashen_biquad.toml) | 13.5 to 16.5 MHz | %BQ% | %BQC% |
 
-The noise stretch row (200 uV rms) is missed at ss_hot and is printed as a stretch
-row, which gates nothing. At tt the trim search picks code 5, fc is 14.85 MHz
-extracted and the filter gain is +2.44 dB. The model rows compare the real-number
-model, fitted to the extracted biquad at each corner, with the extracted filter.
-Both planted circuit faults were caught in the same run. The drawn biquad is clean
-in the DRC of KLayout and Magic, matches LVS and its layout fault was caught in
-`signoff run signoff/ashen_biquad.toml` of the same CI run, and it is 490.2 um wide
-and 163.4 um high (0.080 mm2).
+The noise stretch row (200 uV rms) is missed at ss_hot and gates nothing. At tt
+the trim search picks code 5: 14.48 MHz on the sign-off view and 14.97 MHz on the
+silicon view, and the filter gain is +2.42 dB. Both planted circuit faults were
+caught in the same run, and the drawn biquad is clean in the DRC of KLayout and
+Magic, matches LVS, and its layout fault was caught in `signoff run
+signoff/ashen_biquad.toml`. It is 498.2 um wide and 167.2 um high (0.083 mm2).
+
+Two rows of our own stay open in `signoff/pending`. At ss_cold, where the cells run
+about 4 uA a branch, two 50 mVpp in-band tones make third-order products of
+-25.66 dBc against -30 dBc, and a 300 mVpp blocker at 1 MHz costs 3.1 dB against
+1 dB. Three attempts on each are recorded in doc/design_notes.rst. The array's
+range cannot cover 15 MHz with 3% to spare at both ends while its first step stays
+under 16%; the best code is within 3.4% of 15 MHz at every corner on both views.
 
 ## Use
 
