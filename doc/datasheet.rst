@@ -237,6 +237,10 @@ Response and trim
 
 .. image:: ashen_fc_code.png
 
+Response and fc against code at the five corners on the sign-off view, from
+``signoff sim benches/plots.toml plot_ac`` on commit c956167, whose circuits are those
+of commit 9c322d7 (``make plots``).
+
 The array steps fc by 5 to 16% a code, finest at the high codes. The trim used by
 every bench steps the code from 0 to 15, runs an AC analysis at each, takes fc as
 the geometric mean of the -3 dB edges about the peak, and keeps the code whose fc
@@ -336,7 +340,7 @@ Wake-up
 
 The wake-up at 85 C on the tt process, at the code trimmed at 85 C (code 3), from
 ``signoff sim benches/plots.toml plot_wakeup --corner tt --at temp=85`` on commit
-ef3b59e (extracted). The filter runs enabled, spends 1 ms in power-down with the input
+c956167, whose circuits are those of commit 9c322d7 (extracted). The filter runs enabled, spends 1 ms in power-down with the input
 at VDD/2, and is released with a 100 mVpp 15 MHz tone that started 200 ns earlier.
 The output amplitude is within 1 dB of its steady state 0.167 us after release. The
 output common mode dips by about 165 mV in the first 10 ns and is back within 30 mV
@@ -366,10 +370,11 @@ Noise
 
 Input-referred noise density at the five corners, each at its trimmed code, from
 ``signoff sim benches/plots.toml plot_noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
-on commit ef3b59e (extracted). At the centre of the band the density is about 30 to
+on commit c956167 (extracted). At the centre of the band the density is about 30 to
 60 nV/sqrt(Hz) (read from the plot), lowest at ff_cold and highest at ss_hot.
 Outside the band the filter's gain falls and the input-referred density rises. Integrated from 10 to 20 MHz the
-noise is 116.0 uV rms at ff_cold, 159.4 at tt and 218.6 at ss_hot, against the
+noise is 113.2 uV rms at ff_cold, 157.7 at tt and 218.7 at ss_hot (the CI run on
+commit 9c322d7), against the
 specification's 300 uV rms (stretch 200 uV rms, missed at ss_hot). The 1 kOhm
 sources give about 18 uV rms of it.
 
@@ -434,7 +439,7 @@ common mode reaches G1 through the high-impedance park divider. The design notes
 record the three attempts on each row.
 
 IM3 against the level of each tone and desensitisation against the blocker level,
-at tt and ss_cold (%LINRUN%):
+at tt and ss_cold (``make linearity`` on commit c956167, whose circuits are those of commit 9c322d7, extracted):
 
 .. list-table::
    :header-rows: 1
@@ -442,7 +447,18 @@ at tt and ss_cold (%LINRUN%):
    * - Level a tone (mVpp)
      - IM3, tt (dBc)
      - IM3, ss_cold (dBc)
-%IM3TABLE%
+   * - 10
+     - -69.58
+     - -53.56
+   * - 20
+     - -57.40
+     - -41.51
+   * - 50
+     - -41.38
+     - -25.66
+   * - 100
+     - -29.26
+     - -14.80 (tones 1.02 dB compressed)
 
 .. list-table::
    :header-rows: 1
@@ -450,11 +466,22 @@ at tt and ss_cold (%LINRUN%):
    * - Blocker (mVpp)
      - Desense, tt (dB)
      - Desense, ss_cold (dB)
-%DESTABLE%
+   * - 100
+     - 0.05
+     - 0.28
+   * - 200
+     - 0.21
+     - 1.24
+   * - 300
+     - 0.52
+     - 3.10
+   * - 500
+     - 1.80
+     - 7.97
 
 IM3 grows by 2 dB for each dB of level, so at ss_cold the products reach -30 dBc at
-about %IM3LEVEL% mVpp a tone. Keep the in-band sum below that at the slow and cold
-corners, and blockers at 1 MHz below about %DESLEVEL% mVpp where a loss of 1 dB
+about 40 mVpp a tone. Keep the in-band sum below that at the slow and cold
+corners, and blockers at 1 MHz below about 180 mVpp where a loss of 1 dB
 matters. With the specification's single 100 mVpp tone the filter compresses by at
 most 0.07 dB and HD3 is at most -54.86 dBc (the CI run on commit 9c322d7).
 
@@ -567,11 +594,57 @@ model are predictions: nothing is fitted to the two-tone or blocker runs.
      - Desense, model / filter (dB)
      - Gain and fc error at code 0
      - Gain and fc error at code 15
-%MODELTABLE%
+   * - tt
+     - 5
+     - 0.180
+     - 0.477
+     - -40.51 / -41.38
+     - 0.87
+     - 0.63 / 0.52
+     - 0.464 dB, 0.208%
+     - 0.319 dB, 0.247%
+   * - ss_cold
+     - 1
+     - 0.228
+     - 0.986
+     - -25.21 / -25.66
+     - 0.45
+     - 3.13 / 3.10
+     - 0.005 dB, 0.738%
+     - 0.709 dB, 0.750%
+   * - ss_hot
+     - 0
+     - 0.270
+     - 1.120
+     - -33.93 / -34.67
+     - 0.74
+     - 1.18 / 0.98
+     - 0.270 dB, 1.120%
+     - 0.964 dB, 1.148%
+   * - ff_cold
+     - 15
+     - 0.115
+     - 0.152
+     - -44.52 / -45.24
+     - 0.72
+     - 0.39 / 0.33
+     - 0.766 dB, 0.041%
+     - 0.115 dB, 0.152%
+   * - ff_hot
+     - 7
+     - 0.140
+     - 0.269
+     - -49.38 / -50.12
+     - 0.74
+     - 0.22 / 0.17
+     - 0.551 dB, 0.069%
+     - 0.215 dB, 0.126%
 
 Use it for the response, the tuning, the envelope, and in-band products and blockers
-up to the levels of the linearity rows. At codes 0 and 15 its gain errs by up to
-%GAINENDS% dB, since it holds Q and gain from the trimmed code; we have not traced
+up to the levels of the linearity rows. Each cubic turns over at 1/sqrt(3 |a3|),
+0.19 V at ss_cold, and beyond that the model runs away, so it says nothing about
+overload. At codes 0 and 15 its gain errs by up to
+0.96 dB, since it holds Q and gain from the trimmed code; we have not traced
 which part of the filter moves them.
 
 Limits of this release

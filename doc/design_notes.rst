@@ -410,14 +410,14 @@ it at every corner:
 * One extracted biquad with its replica bias and a 0.5 pF load runs at that code.
   Its AC is fitted by Levy's linearised least squares over its own -3 dB band with
   four reweighted passes, and the fit must stay within 0.1 dB of the table.
-* The same biquad is driven at 15 MHz with 40 and 400 mVpp. Between the two drives
-  its complex gain changes by -0.02 dB and -9.7 degrees at tt and by -1.48 dB and
-  -30.9 degrees at ss_cold. a3 and a3_loop are solved by Newton's method so that one
-  model stage changes by the same magnitude and phase. The input cubic moves the
-  magnitude; the loop cubic moves w0 and so the phase, and through G4 it expands the
-  gain. At tt a3 is -1.86 and a3_loop -2.06 per V^2, at ss_cold -7.52 and -9.19
-  (``signoff sim signoff/ashen.toml model`` at tt and ``model_linearity`` at
-  ss_cold on commit 15999b5, circuits of commit 16867c2). The two coefficients
+* The same biquad is driven at its own centre (the nearest multiple of 2.5 MHz,
+  15 MHz at every corner) with 40 and 400 mVpp. Between the two drives its complex
+  gain changes by -0.10 dB and -9.1 degrees at tt and by -1.53 dB and -30.1 degrees
+  at ss_cold. a3 and a3_loop are solved by Newton's method, with bounded and
+  backtracked steps, so that one model stage changes by the same magnitude and
+  phase. The input cubic moves the magnitude; the loop cubic moves w0 and so the
+  phase, and through G4 it expands the gain. At tt a3 is -1.83 and a3_loop -2.05 per
+  V^2, at ss_cold -7.48 and -9.19 (CI run on commit 9c322d7). The two coefficients
   come out close, as they should for one cell.
 * The agreement run sweeps the model (small signal) at the trimmed code and at
   codes 0 and 15 and measures fc and centre gain on both tables with the
@@ -429,9 +429,15 @@ it at every corner:
 The cubic on the loop cells is what makes in-band products. The input cell's
 compression and the expansion of G4's damping cancel in a single tone, so the
 milestone 3 model, whose one cubic was fitted to that compression, missed the
-two-tone products by 15 to 36 dB (failure 20). On the same runs as above the model
-gave -25.06 dBc against the filter's -25.48 dBc at ss_cold, and a desensitisation of
-3.11 dB against 3.08 dB. The five-corner figures are in the five-corner table.
+two-tone products by 15 to 36 dB (failure 20). In the same CI run the model gave
+-25.21 dBc against the filter's -25.66 dBc at ss_cold and was within 0.87 dB of the
+filter's IM3 at every corner (model_im3 row, at most 3 dB), and its desensitisation
+was within 0.20 dB (3.13 against 3.10 dB at ss_cold). Its fc and centre gain at the
+trimmed code are within 1.12% and 0.27 dB (ss_hot). At codes 0 and 15 fc stays
+within 1.15%, but the gain errs by up to 0.77 dB (ff_cold, code 0) and 0.96 dB
+(ss_hot, code 15), since the model holds Q and gain from the trimmed code. These two
+rows are reported only.
+
 
 The planted fault of the model rows reverses the tuning word on biquad 2. It moves
 fc_error_pct to 16.5% at tt (code 5 reads as 10) and 10.2% at ff_hot (code 8 reads
@@ -1191,6 +1197,14 @@ Design failures
 27. **Tail change without the replica.** Widening the cell's tail without the
     replica's left the output common mode 64 mV off at ff_cold (scratch). The
     replica must follow the cell.
+28. **The cubic fit diverged under the model fault.** With the tuning word reversed
+    on biquad 2 the filter trims to code 0 at ss_cold, where the biquad's centre is
+    17 MHz, and the 15 MHz drive sat off its centre. Newton's method stepped to
+    a3_loop = -23.6, where the model's loop runs away, and the model bench gave no
+    value, so the fault was not counted as caught (CI run on commit f90c876). Fix:
+    the drive follows the biquad's own centre, and the Newton steps are bounded and
+    halved where the model fails. The fault then reads 1.13% at ss_cold and 16.77%
+    at tt (``signoff sim`` on a patched copy of commit 9c322d7).
 
 Three attempts at 0 to +1 dB a biquad
 -------------------------------------

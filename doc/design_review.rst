@@ -202,8 +202,8 @@ five corners.
        units, C0 of four 14.0 um units) and the CT and CF estimates dropped.
      - response bench on both views: signoff/ashen.toml and
        signoff/ashen_silicon.toml, with the 6% rows trim_margin and
-       silicon_trim_margin; tests/silicon_view.tcl; the crossings on both views
-       (``make crossings``, outside CI)
+       silicon_trim_margin; tests/silicon_view.tcl; the response bench at the
+       six crossing corners on both views (commit d6baa76, outside CI)
    * - S2
      - The HD3 row reads 45 MHz, which the filter removes, so it never saw the
        in-band products (two 50 mVpp tones: -42 dBc at tt, -27 dBc at ss_cold),
@@ -242,8 +242,8 @@ five corners.
      - serious
      - The datasheet states fc against temperature at a fixed code beside
        supply. The automatic tuning mode follows in the next milestone.
-     - ``make crossings`` (response at -40, 27 and 85 C at tt, outside CI);
-       datasheet
+     - response bench at tt at -40, 27 and 85 C (commit 5b37e09, outside CI,
+       now part of ``make crossings``); datasheet
    * - S6
      - The row's 0.48 um met1 rails were fed from one end (about 12 mV at tt and
        23 mV at ff_cold by hand), and the bus order coupled OUTN to VP by 28.0 fF

@@ -85,11 +85,20 @@ foreach corner $corners {
         fail "no parameter file $params"
     }
     set curve {}
+    # The cubics turn over at 1/sqrt(3 |a3|), and beyond it the model runs away, so the
+    # curve ends at the first level that gives no finite tone.
     foreach level $levels {
         set peak [expr {$level/2000.0}]
         set result [tones $params [file join $build tone_$corner.txt] \
             +f1=15e6 +a1=$peak +tsettle=1e-6 +tmeas=2e-6]
+        if {![dict exists $result fund1] || ![string is double -strict [dict get $result fund1]]
+            || [dict get $result fund1] <= 0 || [dict get $result fund1] > 1e3} {
+            break
+        }
         lappend curve [list $level [expr {20*log10([dict get $result fund1]/$peak)}]]
+    }
+    if {[llength $curve] < 2} {
+        fail "the model at $corner gives no compression curve"
     }
     set small [lindex $curve 0 1]
     set compression [lmap point $curve {list [lindex $point 0] [expr {$small - [lindex $point 1]}]}]
@@ -110,13 +119,14 @@ foreach corner $corners {
 }
 
 # TABLES
-proc compression_at {curve level} {
+# compression at a level, or the word diverged where the curve ended before it
+proc compression_at {curve level {format %.3f}} {
     foreach point $curve {
         if {[lindex $point 0] == $level} {
-            return [lindex $point 1]
+            return [format $format [lindex $point 1]]
         }
     }
-    fail "no model point at $level mVpp"
+    return diverged
 }
 
 set text {}
@@ -146,7 +156,7 @@ foreach corner $corners {
 foreach level [lrange $levels 1 end] {
     lappend text "   * - $level"
     foreach corner $corners {
-        lappend text "     - [format %.3f [compression_at [dict get $records $corner compression] $level]]"
+        lappend text "     - [compression_at [dict get $records $corner compression] $level]"
     }
 }
 lappend text "   * - 400, transistors"
@@ -155,8 +165,12 @@ foreach corner $corners {
 }
 lappend text "   * - 400, model less transistors"
 foreach corner $corners {
-    set model [compression_at [dict get $records $corner compression] 400]
-    lappend text "     - [format %+.3f [expr {$model - [dict get $records $corner spot_compression]}]]"
+    set model [compression_at [dict get $records $corner compression] 400 %.6f]
+    if {$model eq "diverged"} {
+        lappend text "     - diverged"
+    } else {
+        lappend text "     - [format %+.3f [expr {$model - [dict get $records $corner spot_compression]}]]"
+    }
 }
 lappend text ""
 lappend text "Two tones in band"

@@ -76,14 +76,14 @@ configuration was not run again on the resized array.
 | Start-up after a 100 ns supply ramp | at most 10 us | 1.01 us | ss_hot |
 | Output common mode minus VDD/2, 20 mismatch samples, 3 sigma | reported | -24.6 mV | tt |
 | Whole filter at tt, two-tone selectivity | at least 40 dB | 72.77 dB | tt |
-| Model against transistors, centre gain | at most 0.5 dB | %MG% | %MGC% |
-| Model against transistors, centre frequency | at most 3% | %MF% | %MFC% |
+| Model against transistors, centre gain | at most 0.5 dB | 0.270 dB | ss_hot |
+| Model against transistors, centre frequency | at most 3% | 1.120% | ss_hot |
 | In-band IM3, two 50 mVpp tones at 14.5 and 15.5 MHz (own row) | at most -30 dBc | -25.66 dBc, open | ss_cold |
 | Desensitisation by a 300 mVpp blocker at 1 MHz (own row) | at most 1 dB | 3.10 dB, open | ss_cold |
 | Out-of-band IIP3, 27 and 39 MHz blockers (own row) | reported | -7.50 dBV | ss_cold |
-| Model against transistors, in-band IM3 (own row) | at most 3 dB | %MI% | %MIC% |
-| Model against transistors, desensitisation (own row) | reported | %MD% | %MDC% |
-| Biquad centre frequency at its own best code (signoff/ashen_biquad.toml) | 13.5 to 16.5 MHz | %BQ% | %BQC% |
+| Model against transistors, in-band IM3 (own row) | at most 3 dB | 0.87 dB | tt |
+| Model against transistors, desensitisation (own row) | reported | 0.20 dB | ss_hot |
+| Biquad centre frequency at its own best code (signoff/ashen_biquad.toml) | 13.5 to 16.5 MHz | 14.55 to 14.83 MHz | tt, ff_cold |
 
 The noise stretch row (200 uV rms) is missed at ss_hot and gates nothing. At tt
 the trim search picks code 5: 14.48 MHz on the sign-off view and 14.97 MHz on the
