@@ -502,7 +502,8 @@ IIP3 dBV at ss_cold):
      - power 3.19 mW at tt, cm_loop 0.59 at ff_hot, fc 16.87 MHz at ff_cold
 
 The baseline is -25.48 dBc, 3.08 dB and -7.52 dBV (runs of the benches on commits
-3f4e09a and 6ed3bf2). Widening the tail in the cell alone made IM3 0.4 dB worse, so
+3f4e09a and 6ed3bf2, before the array was resized), and -25.66 dBc, 3.10 dB and
+-7.50 dBV on the resized array (CI run on commit 9c322d7). Widening the tail in the cell alone made IM3 0.4 dB worse, so
 the lever is the current, and the power row leaves none. Both rows stay in
 signoff/pending with these attempts. IM3 and desense against level at tt and
 ss_cold are in the linearity records (``make linearity``).
