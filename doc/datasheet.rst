@@ -487,8 +487,10 @@ most 0.07 dB and HD3 is at most -54.86 dBc (the CI run on commit 9c322d7).
 
 .. image:: ashen_compression.png
 
-The compression curve above comes from the milestone 3 model and its transistor spot
-checks (model records).
+The compression curves above come from the model with its loop cubic, from ``make
+records`` (model records), which ends each curve where the model's cubics turn over.
+In the same records two in-band tones of 100 mVpp each give products within 1.1 dB of
+the transistor spot checks at every corner (-13.8 against -14.8 dBc at ss_cold).
 
 Input common mode
 -----------------

@@ -91,8 +91,10 @@ foreach corner $corners {
         set peak [expr {$level/2000.0}]
         set result [tones $params [file join $build tone_$corner.txt] \
             +f1=15e6 +a1=$peak +tsettle=1e-6 +tmeas=2e-6]
-        if {![dict exists $result fund1] || ![string is double -strict [dict get $result fund1]]
-            || [dict get $result fund1] <= 0 || [dict get $result fund1] > 1e3} {
+        # expr refuses a nan, which catch turns into the end of the curve
+        if {![dict exists $result fund1]
+            || [catch {expr {[dict get $result fund1] > 0 && [dict get $result fund1] < 1e3}} finite]
+            || !$finite} {
             break
         }
         lappend curve [list $level [expr {20*log10([dict get $result fund1]/$peak)}]]
