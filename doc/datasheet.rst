@@ -558,12 +558,13 @@ Layout
 .. image:: ashen_biquad_layout.png
 
 One biquad with its two capacitor arrays and hold switches is drawn (``make
-layout``). It is 490.2 um wide and 163.4 um high, 0.080 mm2 (ashen_biquad.area_um2
-from ``signoff run signoff/ashen_biquad.toml`` on commit c9151b5), clean in the
-DRC of KLayout and Magic and matched in LVS. The whole macro has not been drawn.
-Our estimate is three biquads (0.240 mm2), the replica bias with its 4 pF hold
-capacitor and amplifier (about 0.005 mm2), the VPARK and VCM dividers (about
-0.018 mm2 of res_high_po) and 10% for the wiring between them, about 0.29 mm2.
+layout``). It is 498.2 um wide and 167.2 um high, 0.083 mm2 (ashen_biquad.area_um2
+= 83277 from ``signoff run signoff/ashen_biquad.toml`` in the CI run on commit
+9c322d7), clean in the DRC of KLayout and Magic and matched in LVS. The whole macro
+has not been drawn. Our estimate is three biquads (0.250 mm2), the replica bias with
+its 4 pF hold capacitor and amplifier (about 0.005 mm2), the VPARK and VCM dividers
+(about 0.018 mm2 of res_high_po) and 10% for the wiring between them, about
+0.30 mm2.
 
 Model
 -----
