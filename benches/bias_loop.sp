@@ -2,8 +2,9 @@
 .param amp1=0 f1=15e6 td1=0 amp2=0 f2=1e6 pd0=0 pd1=0 pd2=0 tpd1=1u tpd2=2u code=5
 
 .include ../spice/ashen.spice
+.include include/tuner_reset.spi
 .include include/fixture.spi
-xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen
+xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q0 q1 q2 q3 ashen
 
 * LOOP PROBE
 * No net of the product can be split for a series voltage injection, so the loop is
@@ -13,17 +14,17 @@ xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen
 * T = -Z12 Z21 / (Z11 Z22). This is exact while the amplifier and the replica are the
 * only paths between the two nodes, and agrees with a series-break copy of the cell
 * within 0.1 degree.
-iamp 0 xdut.xbias.vpamp dc 0 ac 0
-irep 0 xdut.xbias.vr dc 0 ac 0
+iamp 0 xdut.xcore.xbias.vpamp dc 0 ac 0
+irep 0 xdut.xcore.xbias.vr dc 0 ac 0
 
 .control
 * OPERATING POINT
 op
-let vp_v = v(xdut.vp)
-let vr_vcm_mv = 1000*(v(xdut.xbias.vr) - v(xdut.xbias.vcm))
+let vp_v = v(xdut.xcore.vp)
+let vr_vcm_mv = 1000*(v(xdut.xcore.xbias.vr) - v(xdut.xcore.xbias.vcm))
 let ocm_mv = 1000*((v(outp) + v(outn))/2 - v(vdd)/2)
 let idd_ua = -1e6*i(vdd)
-let irep_ua = 1e6*@m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[id]
+let irep_ua = 1e6*@m.xdut.xcore.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[id]
 * 69 units of two branches
 let idd_ratio = idd_ua/(138*irep_ua)
 echo "vp_v = $&vp_v"
@@ -59,10 +60,10 @@ alter @irep[acmag] = 1
 ac dec 40 100 1e9
 
 * RETURN RATIO
-let z11 = ac1.v(xdut.xbias.vpamp)
-let z21 = ac1.v(xdut.xbias.vr)
-let z12 = ac2.v(xdut.xbias.vpamp)
-let z22 = ac2.v(xdut.xbias.vr)
+let z11 = ac1.v(xdut.xcore.xbias.vpamp)
+let z21 = ac1.v(xdut.xcore.xbias.vr)
+let z12 = ac2.v(xdut.xcore.xbias.vpamp)
+let z22 = ac2.v(xdut.xcore.xbias.vr)
 let loop = -z12*z21/(z11*z22)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)

@@ -12,9 +12,14 @@ xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen_single
 .include ../build/xschem/ashen_replica_bias.spice
 .include ../spice/ashen_biquad.spice
 .subckt ashen_single VDD VSS INP INN OUTP OUTN IREF PD D0 D1 D2 D3
+xcore VDD VSS INP INN OUTP OUTN IREF PD D0 D1 D2 D3 ashen_single_core
+.ends ashen_single
+
+* The inner level keeps the bias at the macro's probe path, xdut.xcore.xbias.
+.subckt ashen_single_core VDD VSS INP INN OUTP OUTN IREF PD D0 D1 D2 D3
 xbias IREF PD vp vpark pdi pdbi VDD VSS ashen_replica_bias
 xbq INP INN OUTP OUTN vp vpark pdi pdbi D0 D1 D2 D3 VDD VSS ashen_biquad
-.ends ashen_single
+.ends ashen_single_core
 
 .control
 * 23 units of two branches

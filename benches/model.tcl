@@ -116,8 +116,9 @@ proc filter_deck {name title parameters body} {
 %PARAMETERS%
 .param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
 .include %INCLUDE%/fixture.spi
-xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen
+xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q0 q1 q2 q3 ashen
 %TOP%
+.include %INCLUDE%/tuner_reset.spi
 
 %BODY%
 .end
@@ -196,9 +197,14 @@ xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen_single
 
 * ONE BIQUAD WITH ITS BIAS
 .subckt ashen_single VDD VSS INP INN OUTP OUTN IREF PD D0 D1 D2 D3
+xcore VDD VSS INP INN OUTP OUTN IREF PD D0 D1 D2 D3 ashen_single_core
+.ends ashen_single
+
+* The inner level keeps the bias at the macro's probe path, xdut.xcore.xbias.
+.subckt ashen_single_core VDD VSS INP INN OUTP OUTN IREF PD D0 D1 D2 D3
 xbias IREF PD vp vpark pdi pdbi VDD VSS ashen_replica_bias
 xbq INP INN OUTP OUTN vp vpark pdi pdbi D0 D1 D2 D3 VDD VSS ashen_biquad
-.ends ashen_single
+.ends ashen_single_core
 
 .control
 set opcheck_branches = 46

@@ -5,8 +5,9 @@ ASHEN supply power at the trimmed code
 .param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
 .param code=5
 .include include/fixture.spi
-xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen
+xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q0 q1 q2 q3 ashen
 .include ../spice/ashen.spice
+.include include/tuner_reset.spi
 
 .include include/trim.spi
 .include include/opcheck.spi

@@ -4,8 +4,9 @@ ASHEN start-up from a supply ramp
 .param tramp=100n                      $ fast enough that the loop settles after the ramp
 .param tsettled=6u                     $ steady-state run, no ramp
 .include include/fixture.spi
-xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen
+xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q0 q1 q2 q3 ashen
 .include ../spice/ashen.spice
+.include include/tuner_reset.spi
 
 .csparam tramp_end={tramp}
 .csparam tstop_ramp={tramp + 20u}
@@ -24,11 +25,11 @@ xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen
 .control
 
 * STEADY STATE, SUPPLY ALREADY UP
-save v(outp) v(outn) v(xdut.vp)
+save v(outp) v(outn) v(xdut.xcore.vp)
 tran 10n $&tsteady_end 0 50n
 let cmout = (v(outp) + v(outn))/2
-meas tran vpearly avg v(xdut.vp) from=$&tsteady_begin to=$&tsteady_mid > /dev/null
-meas tran vplate avg v(xdut.vp) from=$&tsteady_mid to=$&tsteady_end > /dev/null
+meas tran vpearly avg v(xdut.xcore.vp) from=$&tsteady_begin to=$&tsteady_mid > /dev/null
+meas tran vplate avg v(xdut.xcore.vp) from=$&tsteady_mid to=$&tsteady_end > /dev/null
 meas tran cmearly avg cmout from=$&tsteady_begin to=$&tsteady_mid > /dev/null
 meas tran cmlate avg cmout from=$&tsteady_mid to=$&tsteady_end > /dev/null
 set steady_ok = 1
@@ -51,13 +52,13 @@ alter @vd0[pwl] = [ 0 0 $&tramp_end $&vbit0 ]
 alter @vd1[pwl] = [ 0 0 $&tramp_end $&vbit1 ]
 alter @vd2[pwl] = [ 0 0 $&tramp_end $&vbit2 ]
 alter @vd3[pwl] = [ 0 0 $&tramp_end $&vbit3 ]
-save v(outp) v(outn) v(xdut.vp) v(vdd)
+save v(outp) v(outn) v(xdut.xcore.vp) v(vdd)
 tran 1n $&tstop_ramp 0 20n
 
 * LAST EXIT FROM 30 MV AROUND THE STEADY STATE
 let vsupply_start = v(vdd)[0]
 let cmout = (v(outp) + v(outn))/2
-let vpbad = abs(v(xdut.vp) - $vp_steady) gt 30m
+let vpbad = abs(v(xdut.xcore.vp) - $vp_steady) gt 30m
 let cmbad = abs(cmout - $cm_steady) gt 30m
 * Both maxima are at least zero, and abs only turns -0 into 0.
 let tvp = maximum((time - tramp_end)*vpbad)

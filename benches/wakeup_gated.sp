@@ -5,8 +5,9 @@ ASHEN wake-up after 1 ms in power-down with IREF gated by PD
 .param tref_stop=3.7u                  $ reference tone settled from 2.9 us
 .param tpace=1                         $ start of forced fine steps
 .include include/fixture.spi
-xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen
+xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q0 q1 q2 q3 ashen
 .include ../spice/ashen.spice
+.include include/tuner_reset.spi
 
 * REFERENCE CUT WITH PD
 * The fixture's IREF follows PD from here on, so it is off through the hold.

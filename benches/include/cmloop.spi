@@ -6,35 +6,35 @@
 * the ratio v2/v1 is G2's open-loop transfer, with one into V2 the ratio v1/v2 is G3's
 * with G4's local loop, and their product is the loop's return ratio with every real
 * load in place. The sources carry no DC current, and only one pair is on at a time.
-iloop1v1p 0 xdut.m1p dc 0 ac 0
-iloop1v1n 0 xdut.m1n dc 0 ac 0
-iloop1v2p 0 xdut.xbq1.v2p dc 0 ac 0
-iloop1v2n 0 xdut.xbq1.v2n dc 0 ac 0
-iloop2v1p 0 xdut.m2p dc 0 ac 0
-iloop2v1n 0 xdut.m2n dc 0 ac 0
-iloop2v2p 0 xdut.xbq2.v2p dc 0 ac 0
-iloop2v2n 0 xdut.xbq2.v2n dc 0 ac 0
+iloop1v1p 0 xdut.xcore.m1p dc 0 ac 0
+iloop1v1n 0 xdut.xcore.m1n dc 0 ac 0
+iloop1v2p 0 xdut.xcore.xbq1.v2p dc 0 ac 0
+iloop1v2n 0 xdut.xcore.xbq1.v2n dc 0 ac 0
+iloop2v1p 0 xdut.xcore.m2p dc 0 ac 0
+iloop2v1n 0 xdut.xcore.m2n dc 0 ac 0
+iloop2v2p 0 xdut.xcore.xbq2.v2p dc 0 ac 0
+iloop2v2n 0 xdut.xcore.xbq2.v2n dc 0 ac 0
 iloop3v1p 0 outp dc 0 ac 0
 iloop3v1n 0 outn dc 0 ac 0
-iloop3v2p 0 xdut.xbq3.v2p dc 0 ac 0
-iloop3v2n 0 xdut.xbq3.v2n dc 0 ac 0
+iloop3v2p 0 xdut.xcore.xbq3.v2p dc 0 ac 0
+iloop3v2n 0 xdut.xcore.xbq3.v2n dc 0 ac 0
 
 .control
 * Differential drive off, so only the injected common mode moves.
 alter vt1p acmag = 0
 alter vt1n acmag = 0
-save xdut.m1p xdut.m1n xdut.m2p xdut.m2n outp outn xdut.xbq1.v2p xdut.xbq1.v2n xdut.xbq2.v2p xdut.xbq2.v2n xdut.xbq3.v2p xdut.xbq3.v2n
+save xdut.xcore.m1p xdut.xcore.m1n xdut.xcore.m2p xdut.xcore.m2n outp outn xdut.xcore.xbq1.v2p xdut.xcore.xbq1.v2n xdut.xcore.xbq2.v2p xdut.xcore.xbq2.v2n xdut.xcore.xbq3.v2p xdut.xcore.xbq3.v2n
 set loop_gain = 0
 
 foreach stage 1 2 3
-  set v1p = xdut.m{$stage}p
-  set v1n = xdut.m{$stage}n
+  set v1p = xdut.xcore.m{$stage}p
+  set v1n = xdut.xcore.m{$stage}n
   if $stage eq 3
     set v1p = outp
     set v1n = outn
   end
-  set v2p = xdut.xbq{$stage}.v2p
-  set v2n = xdut.xbq{$stage}.v2n
+  set v2p = xdut.xcore.xbq{$stage}.v2p
+  set v2n = xdut.xcore.xbq{$stage}.v2n
 
   * G2, INJECTED AT V1
   alter iloop{$stage}v1p acmag = 1u

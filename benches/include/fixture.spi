@@ -25,6 +25,23 @@ vd2 d2 0 {vdd*d2bit}
 vd3 d3 0 {vdd*d3bit}
 vpd pd 0 pwl(0 {pd0*vdd} {tpd1} {pd0*vdd} {tpd1+1n} {pd1*vdd} {tpd2} {pd1*vdd} {tpd2+1n} {pd2*vdd})
 
+* TUNER PINS, 1 ns edges
+* A deck that uses the tuner sets these after including this file.
+* By default AUTO is low, TCLK is quiet and RSTN is high, so D[3:0] drive the arrays
+* and the macro is the specified filter. RSTN is low until trst and TUNE pulses high
+* for tune_width from ttune. TCLK runs from tclk_start when tclk_on is 1.
+.param auto=0 tclk_on=0 tclk_start=0 tclk_period=31.25n trst=-1 ttune=1 tune_width=100n
+vauto auto 0 {vdd*auto}
+vrstn rstn 0 pwl(0 {vdd*(trst < 0 ? 1 : 0)} {max(trst, 0)} {vdd*(trst < 0 ? 1 : 0)} {max(trst, 0) + 1n} {vdd})
+vtune tune 0 pwl(0 0 {ttune} 0 {ttune + 1n} {vdd} {ttune + tune_width} {vdd} {ttune + tune_width + 1n} 0)
+vtclk tclk 0 pulse(0 {vdd*tclk_on} {tclk_start} 1n 1n {tclk_period/2 - 1n} {tclk_period})
+cdone done 0 50f
+cfail fail 0 50f
+cq0 q0 0 50f
+cq1 q1 0 50f
+cq2 q2 0 50f
+cq3 q3 0 50f
+
 * DIFFERENTIAL DRIVER, 1 kOhm a side, common mode VDD/2
 vcmsrc srccm 0 {vdd/2}
 vt1p t1p srccm dc 0 ac 0.5 sin(0 {amp1/2} {f1} {td1})

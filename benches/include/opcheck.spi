@@ -6,7 +6,7 @@
 if $?opcheck_branches eq 0
   set opcheck_branches = 138
 end
-save outp outn vdd#branch xdut.xbias.vr xdut.xbias.vcm @m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[id]
+save outp outn vdd#branch xdut.xcore.xbias.vr xdut.xcore.xbias.vcm @m.xdut.xcore.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * An op that fails leaves an empty plot current, so the presets fail the check.
 setplot new
@@ -18,11 +18,11 @@ let opcheck_cm = 1e3
 let opcheck_idd = 0
 let opcheck_id = 0
 let opcheck_vdd = @vdd[dc]
-let opcheck_vr = v(xdut.xbias.vr)
-let opcheck_vcm = v(xdut.xbias.vcm)
+let opcheck_vr = v(xdut.xcore.xbias.vr)
+let opcheck_vcm = v(xdut.xcore.xbias.vcm)
 let opcheck_cm = (v(outp) + v(outn))/2
 let opcheck_idd = -i(vdd)
-let opcheck_id = @m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[id]
+let opcheck_id = @m.xdut.xcore.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * VR, COMMON MODE AND SUPPLY CURRENT
 let opcheck_vr_mv = 1e3*(opcheck_vr - opcheck_vcm)

@@ -17,18 +17,18 @@ echo "centre_gain_db = $trim_centre_db"
 * Unit gm and branch current from the replica input device, and each biquad's peak gain
 * and Q from the stage-to-stage transfer at the trimmed code.
 .control
-save all @m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[id]
+save all @m.xdut.xcore.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xcore.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[id]
 op
-let stage_vp = v(xdut.vp)
-let stage_gm_us = 1e6*@m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[gm]
-let stage_id_ua = 1e6*@m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[id]
+let stage_vp = v(xdut.xcore.vp)
+let stage_gm_us = 1e6*@m.xdut.xcore.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let stage_id_ua = 1e6*@m.xdut.xcore.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[id]
 echo "stage_vp = $&stage_vp"
 echo "stage_unit_gm_us = $&stage_gm_us"
 echo "stage_branch_ua = $&stage_id_ua"
 ac dec 2000 1meg 100meg
-let stage1 = db((v(xdut.m1p) - v(xdut.m1n))/(v(inp) - v(inn)))
-let stage2 = db((v(xdut.m2p) - v(xdut.m2n))/(v(xdut.m1p) - v(xdut.m1n)))
-let stage3 = db((v(outp) - v(outn))/(v(xdut.m2p) - v(xdut.m2n)))
+let stage1 = db((v(xdut.xcore.m1p) - v(xdut.xcore.m1n))/(v(inp) - v(inn)))
+let stage2 = db((v(xdut.xcore.m2p) - v(xdut.xcore.m2n))/(v(xdut.xcore.m1p) - v(xdut.xcore.m1n)))
+let stage3 = db((v(outp) - v(outn))/(v(xdut.xcore.m2p) - v(xdut.xcore.m2n)))
 foreach stage_name stage1 stage2 stage3
   meas ac stage_peak max $stage_name > /dev/null
   meas ac stage_fpeak max_at $stage_name > /dev/null

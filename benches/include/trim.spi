@@ -8,6 +8,12 @@ set trim_ok = 1
 set trim_code = -1
 set trim_distance_best = 1e99
 
+* A deck may name one code in trim_watch, whose fc is then kept in trim_watch_fc.
+if $?trim_watch eq 0
+  set trim_watch = -1
+end
+set trim_watch_fc = 0
+
 foreach trim_step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $trim_step
   reset
@@ -44,6 +50,9 @@ foreach trim_step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if trim_valid
     let trim_mhz = floor(trim_fc/1e2 + 0.5)/1e4
     echo "trim_fc_code$trim_step = $&trim_mhz"
+    if $trim_step eq $trim_watch
+      set trim_watch_fc = "$&trim_fc"
+    end
   else
     set trim_ok = 0
     echo "trim_failed_code = $trim_step"

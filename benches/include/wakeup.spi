@@ -51,13 +51,13 @@ alterparam tpd2=$&trelease
 alterparam td1=$&ttone
 alterparam tpace=$&tfine
 reset
-save v(outp) v(outn) v(xdut.vp) v(pd)
+save v(outp) v(outn) v(xdut.xcore.vp) v(pd)
 tran 10n $&tend 0 50n
 
 let tprobe = tenable - 10n
-meas tran vp_before_pd find v(xdut.vp) at=$&tprobe
+meas tran vp_before_pd find v(xdut.xcore.vp) at=$&tprobe
 let tprobe = trelease - 10n
-meas tran vp_before_release find v(xdut.vp) at=$&tprobe
+meas tran vp_before_release find v(xdut.xcore.vp) at=$&tprobe
 
 * AMPLITUDE WITHIN 1 DB, ONE-PERIOD WINDOWS IN QUARTER-PERIOD STEPS
 let vdiff = v(outp) - v(outn)

@@ -5,8 +5,9 @@ ASHEN wake-up after 1 ms in power-down, for the datasheet
 .param tref_stop=3.7u                  $ reference tone settled from 2.9 us
 .param tpace=1                         $ start of forced fine steps
 .include ../include/fixture.spi
-xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen
+xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q0 q1 q2 q3 ashen
 .include ../../spice/ashen.spice
+.include ../include/tuner_reset.spi
 
 .include ../include/wakeup.spi
 
@@ -14,7 +15,7 @@ xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen
 * WAVEFORMS FOR THE PLOT
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.dat v(pd) v(xdut.vp) vdiff cmout
+wrdata wakeup.dat v(pd) v(xdut.xcore.vp) vdiff cmout
 echo "plot_release_s = $&trelease"
 echo "plot_pp_ref = $pp_ref"
 echo "plot_cm_ref = $cm_ref"

@@ -9,7 +9,7 @@ Stand-in input cubic of -2 per square volt: IIP3 is sqrt(2/3) V, -1.76 dBV
 .param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
 .param code=5
 .include ../../benches/include/fixture.spi
-xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen standin_incubic=-2
+xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q0 q1 q2 q3 ashen standin_incubic=-2
 .include standin.spi
 
 .include ../../benches/include/trim.spi

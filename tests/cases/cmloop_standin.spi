@@ -20,7 +20,12 @@ bg3p vss v1p i = -{gain}*1m*(v(v2n) - v(vcm))
 bg3n vss v1n i = -{gain}*1m*(v(v2p) - v(vcm))
 .ends
 
-.subckt ashen vdd vss inp inn outp outn iref pd d0 d1 d2 d3
+.subckt ashen vdd vss inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q0 q1 q2 q3
+xcore vdd vss inp inn outp outn iref pd d0 d1 d2 d3 standin_core
+.ends
+
+* The filter sits one level down, at the macro's probe path xdut.xcore.
+.subckt standin_core vdd vss inp inn outp outn iref pd d0 d1 d2 d3
 xbias vdd vss iref standin_bias
 xbq1 inp inn m1p m1n vdd vss cmloop_standin_biquad target={standin_t1}
 xbq2 m1p m1n m2p m2n vdd vss cmloop_standin_biquad target={standin_t2}

@@ -9,7 +9,7 @@ Stand-in input cubic of -2 per square volt: a 150 mV blocker costs 0.607 dB
 .param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
 .param code=5
 .include ../../benches/include/fixture.spi
-xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen standin_incubic=-2
+xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q0 q1 q2 q3 ashen standin_incubic=-2
 .include standin.spi
 
 .include ../../benches/include/trim.spi

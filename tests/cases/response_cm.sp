@@ -8,7 +8,7 @@ Stand-in response with the output common mode 70 mV low
 .param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
 .param code=5
 .include ../../benches/include/fixture.spi
-xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen
+xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q0 q1 q2 q3 ashen
 .include standin.spi
 
 .include ../../benches/include/trim.spi

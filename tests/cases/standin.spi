@@ -14,7 +14,12 @@ bg3 vss out i = -{gmc}*v(v2,vss)/(1 + {standin_step}*(v(d0)+2*v(d1)+4*v(d2)+8*v(
 bg2 vss v2 i = {gmc}*v(out,vss)/(1 + {standin_step}*(v(d0)+2*v(d1)+4*v(d2)+8*v(d3))/v(vdd))
 .ends
 
-.subckt ashen vdd vss inp inn outp outn iref pd d0 d1 d2 d3 params: standin_incubic=0
+.subckt ashen vdd vss inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q0 q1 q2 q3 params: standin_incubic=0
+xcore vdd vss inp inn outp outn iref pd d0 d1 d2 d3 standin_core standin_incubic={standin_incubic}
+.ends
+
+* The filter sits one level down, at the macro's probe path xdut.xcore.
+.subckt standin_core vdd vss inp inn outp outn iref pd d0 d1 d2 d3 params: standin_incubic=0
 xbias vdd vss iref standin_bias
 
 * INPUT WITH A KNOWN NOISE AND CUBIC TERM
