@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
-LEAVES := ashen_transconductor ashen_cap_array ashen_hold ashen_replica_bias
+LEAVES := ashen_transconductor ashen_cap_array ashen_hold ashen_replica_bias ashen_tuner_keep
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 DRAWN_LEAVES := ashen_transconductor ashen_cap_array ashen_hold
 LVS_NETLISTS := $(DRAWN_LEAVES:%=$(BUILD)/lvs/%.spice) $(BUILD)/lvs/ashen_biquad.spice
