@@ -52,7 +52,7 @@ xn2 out mid 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1
 * VDDL LOAD
 * 1 mA while the logic is powered, a kit resistor for its leakage and 2 pF for its decap.
 * The resistor pulls VDDL to 0 V in power-down, so the header sees its full off bias.
-ilogic vddl 0 pwl(0 0 20n 0 21n 1m 1500n 1m 1501n 0 3130n 0 3131n 1m)
+ilogic vddl 0 pwl(0 0 20n 0 21n 1m 1500n 1m 1501n 0 3250n 0 3251n 1m)
 xrleak vddl 0 0 sky130_fd_pr__res_high_po_0p35 L=16 mult=1 m=1
 cdecap vddl 0 2p
 
@@ -77,7 +77,7 @@ cfail fail 0 50f
 .options method=gear
 
 .control
-save v(a0) v(a1) v(a2) v(a3) v(srch) v(srchb) v(done) v(fail) v(tclkl) v(vddl) v(vdd) i(vvdd)
+save v(a0) v(a1) v(a2) v(a3) v(srch) v(srchb) v(done) v(fail) v(tclkl) v(vddl) v(vdd) v(pd) i(vvdd)
 tran 0.05n 3450n 0 0.1n
 
 let vsup = v(vdd)[0]
@@ -161,6 +161,15 @@ meas tran a3_fall trig v(a3) val=$&v90 fall=1 targ v(a3) val=$&v10 fall=1 > /dev
 let keep_a3_edge_ns = 1e9*a3_rise
 let keep_a3_fall_ns = 1e9*a3_fall
 print keep_a3_edge_ns keep_a3_fall_ns
+
+* VDDL WAKE-UP AND INRUSH
+* PD release to VDDL at 90%, and the peak supply current while the header opens
+let v50 = 0.5*vsup
+meas tran vddl_wake trig v(pd) val=$&v50 fall=1 targ v(vddl) val=$&v90 rise=1 > /dev/null
+meas tran inrush min i(vvdd) from=3100n to=3240n > /dev/null
+let keep_vddl_wake_ns = 1e9*vddl_wake
+let keep_inrush_ma = -1e3*inrush
+print keep_vddl_wake_ns keep_inrush_ma
 
 * SRCH EDGE into 100 fF, first rise at 400 ns
 meas tran srch_rise trig v(srch) val=$&v10 rise=1 targ v(srch) val=$&v90 rise=1 > /dev/null

@@ -153,10 +153,14 @@ row $y "HEADER AND POWER-DOWN" {Header 200/0.25 hvt: 45 mV at 1.1 mA and ss_cold
 (60 flip-flops at about 40 fJ a clock each at 32 MHz, the clock tree, 300 gates and
 a 50 MHz counter), with peaks near 3 mA at a clock edge that its decap cells carry.
 L = 0.25 keeps the off current near the junction floor, about 0.5 nA at ff_hot.
-pdh drives about 0.6 pF of header gate.}
+pdh turns the header off fast and on slowly through a 0.42/4 NMOS. With 20 pF on VDDL
+at tt the inrush is 3.7 mA against 14 mA for a 2/0.15 NMOS, and VDDL is up in 30 ns.}
 set x 0
 set x [inv $x $y PD pdb 2 1]
-set x [inv $x $y pdb pdh 4 2 2 1]
+fet p $x $y pdb pdh VDD 4 2
+fet n $x [expr {$y + $below}] pdb pdh VSS 0.42 1 4
+note [expr {$x + 40}] [expr {$y + 180}] {soft start, 0.42/4}
+set x [expr {$x + $step}]
 fet p $x $y pdh VDDL VDD 200 20 0.25
 note [expr {$x + 40}] [expr {$y - 60}] {header}
 set x [expr {$x + 2*$step}]
