@@ -3,7 +3,7 @@ ASHEN always-on tuner leaf through its modes
 .param hi={vdd} mid={vdd/2}
 
 xdut vdd 0 vddl pd auto rstn tclk tclkl d0 d1 d2 d3 lc0 lc1 lc2 lc3 lbusy lstore
-+ lwrite lfail a0 a1 a2 a3 srch srchb done fail ashen_tuner_keep
++ lwrite lfail a0 a1 a2 a3 srch srchb done fail pdl ashen_tuner_keep
 
 * SUPPLY AND CONTROL PINS
 vvdd vdd 0 {vdd}
@@ -71,13 +71,14 @@ csrchb srchb 0 100f
 ctclkl tclkl 0 20f
 cdone done 0 50f
 cfail fail 0 50f
+cpdl pdl 0 20f
 
 * Trapezoidal integration rings the supply current at every TCLK edge, which swamps a
 * nA average, so this deck integrates with gear.
 .options method=gear
 
 .control
-save v(a0) v(a1) v(a2) v(a3) v(srch) v(srchb) v(done) v(fail) v(tclkl) v(vddl) v(vdd) v(pd) i(vvdd)
+save v(pdl) v(a0) v(a1) v(a2) v(a3) v(srch) v(srchb) v(done) v(fail) v(tclkl) v(vddl) v(vdd) v(pd) i(vvdd)
 tran 0.05n 3450n 0 0.1n
 
 let vsup = v(vdd)[0]
@@ -130,6 +131,9 @@ let keep_errors = keep_errors + wrong(clk_run_max, 1) + wrong(clk_run_min, 0) + 
 * VDDL cut in power-down
 meas tran vddl_pd find v(vddl) at=2990n > /dev/null
 let keep_errors = keep_errors + wrong(vddl_pd, 0)
+meas tran pdl_on find v(pdl) at=1000n > /dev/null
+meas tran pdl_pd find v(pdl) at=2500n > /dev/null
+let keep_errors = keep_errors + wrong(pdl_on, 0) + wrong(pdl_pd, 1)
 print keep_errors
 
 * POWER-DOWN CURRENT

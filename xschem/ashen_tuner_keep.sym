@@ -64,6 +64,8 @@ L 4 80 50 100 50 {}
 T {DONE} 75 44 0 1 0.2 0.2 {}
 L 4 80 70 100 70 {}
 T {FAIL} 75 64 0 1 0.2 0.2 {}
+L 4 80 90 100 90 {}
+T {PDL} 75 84 0 1 0.2 0.2 {}
 B 5 97.5 -152.5 102.5 -147.5 {name=VDD dir=inout}
 B 5 97.5 -132.5 102.5 -127.5 {name=VSS dir=inout}
 B 5 97.5 -112.5 102.5 -107.5 {name=VDDL dir=out}
@@ -92,5 +94,6 @@ B 5 97.5 7.5 102.5 12.5 {name=SRCH dir=out}
 B 5 97.5 27.5 102.5 32.5 {name=SRCHB dir=out}
 B 5 97.5 47.5 102.5 52.5 {name=DONE dir=out}
 B 5 97.5 67.5 102.5 72.5 {name=FAIL dir=out}
+B 5 97.5 87.5 102.5 92.5 {name=PDL dir=out}
 T {@symname} -70 -190 0 0 0.25 0.25 {}
 T {@name} -70 175 0 0 0.25 0.25 {}

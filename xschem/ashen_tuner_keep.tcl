@@ -134,7 +134,7 @@ set ports {
   VDD inout VSS inout VDDL out PD in AUTO in RSTN in TCLK in TCLKL out
   D0 in D1 in D2 in D3 in LC0 in LC1 in LC2 in LC3 in
   LBUSY in LSTORE in LWRITE in LFAIL in A0 out A1 out A2 out A3 out
-  SRCH out SRCHB out DONE out FAIL out
+  SRCH out SRCHB out DONE out FAIL out PDL out
 }
 set index 0
 foreach {name direction} $ports {
@@ -164,9 +164,20 @@ set x [expr {$x + $step}]
 fet p $x $y pdh VDDL VDD 200 20 0.25
 note [expr {$x + 40}] [expr {$y - 60}] {header}
 set x [expr {$x + 2*$step}]
-set x [nand3 $x $y AUTO pdb RSTN actb 1 1]
+
+# PDL holds the logic in reset until VDDL is up, because its flip-flops wake in a
+# random state after PD falls. The long NMOS puts the trip near 1.2 V, and pdb on the
+# NMOS at VSS keeps a half-charged VDDL from drawing current in power-down.
+fet p $x $y VDDL PDL VDD 0.42
+fet p [expr {$x + $step}] $y pdb PDL VDD 0.42
+fet n $x [expr {$y + $below}] VDDL PDL pdl_s 0.42 1 2
+fet n [expr {$x + $step}] [expr {$y + $below}] pdb pdl_s VSS 0.42
+note [expr {$x + 40}] [expr {$y + 180}] {VDDL good, NMOS 0.42/2}
+set x [expr {$x + 2*$step}]
+set x [inv $x $y PDL vok 1 0.5]
+set x [nand3 $x $y AUTO vok RSTN actb 1 1]
 set x [inv $x $y actb act 2 1]
-note [expr {$x - 5*$step}] [expr {$y + 180}] {act = AUTO & ~PD & RSTN releases the isolation and the store enables}
+note [expr {$x - 5*$step}] [expr {$y + 180}] {act = AUTO & ~PD & RSTN & VDDL good releases the isolation and the store enables}
 
 # CLOCK BLOCK
 set y 0
