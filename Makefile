@@ -179,3 +179,46 @@ test-silicon-view:
 
 test: test-silicon-view
 check: silicon-view
+
+# TUNER LOGIC
+# the tuner's RTL and its bench must build warning-free in both simulators
+RTL_SOURCES := rtl/ashen_tuner.sv rtl/ashen_tuner_tb.sv
+COSIM_IMAGE := $(BUILD)/cosim/ashen_tuner.vvp
+SYNTH_NETLISTS := $(BUILD)/synth/ashen_tuner.v $(BUILD)/synth/ashen_tuner.spice
+.PHONY: rtl-lint synth tuner-cosim tuner-cosim-check
+
+rtl-lint: tools
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wall -o $(BUILD)/rtl/lint.vvp $(RTL_SOURCES) > $(BUILD)/rtl/iverilog.log 2>&1 \
+	  || { cat $(BUILD)/rtl/iverilog.log; exit 1; }
+	@test ! -s $(BUILD)/rtl/iverilog.log || { cat $(BUILD)/rtl/iverilog.log; echo "error: iverilog warned" >&2; exit 1; }
+	verilator --lint-only -Wall --top-module ashen_tuner rtl/ashen_tuner.sv
+	verilator --lint-only -Wall --timing --top-module ashen_tuner_tb $(RTL_SOURCES)
+
+# gate-level netlists on sky130_fd_sc_hd at tt, Verilog and SPICE with the wrapper
+synth: $(SYNTH_NETLISTS)
+
+$(SYNTH_NETLISTS) &: rtl/ashen_tuner.sv rtl/synth.tcl
+	@command -v yosys >/dev/null || { echo "error: yosys not found on PATH" >&2; exit 1; }
+	@mkdir -p $(BUILD)/synth
+	yosys -q -l $(BUILD)/synth/yosys.log -c rtl/synth.tcl
+
+# Icarus image of the logic for benches/include/tuner_cosim.spi, which finds it
+# through $ROOT
+tuner-cosim: $(COSIM_IMAGE)
+
+$(COSIM_IMAGE): rtl/ashen_tuner.sv | tools
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ rtl/ashen_tuner.sv
+
+# one search through d_cosim with plain ngspice; $ROOT is put in as signoff would
+tuner-cosim-check: $(COSIM_IMAGE) benches/tuner_cosim.sp benches/include/tuner_cosim.spi
+	sed 's|$$ROOT|$(CURDIR)|g' benches/include/tuner_cosim.spi > $(BUILD)/cosim/tuner_cosim.spi
+	sed 's|include/tuner_cosim.spi|tuner_cosim.spi|' benches/tuner_cosim.sp > $(BUILD)/cosim/tuner_cosim.sp
+	cd $(BUILD)/cosim && ngspice -b tuner_cosim.sp > tuner_cosim.log 2>&1 \
+	  || { cat tuner_cosim.log; exit 1; }
+	@grep '^cosim_' $(BUILD)/cosim/tuner_cosim.log
+	@grep -q '^cosim_failures = 0$$' $(BUILD)/cosim/tuner_cosim.log \
+	  || { echo "error: the cosim search did not end as expected, see $(BUILD)/cosim/tuner_cosim.log" >&2; exit 1; }
+
+test: rtl-lint tuner-cosim-check
