@@ -89,9 +89,9 @@ module ashen_tuner #(
 
   // COMPARISONS
   // Counts are scaled to quarter counts of the long window: a short count by 16, a
-  // long count by 4. The neighbour's count is added to the result's, and the neighbour
-  // is nearer when the sum lies on its side of twice the target. That holds whether
-  // or not the two codes straddle the target, and saves a count register.
+  // long count by 4. The neighbour's long count is added to the result's. When the sum
+  // is above twice the target the slower code of the two is nearer, whether or not they
+  // straddle the target, which saves a count register.
   logic [COMPARE_BITS-1:0] short_scaled, long_scaled, long_distance;
   logic                    short_fast, long_fast, beyond_margin, sum_fast, neighbour_nearer;
 
