@@ -3,7 +3,7 @@ ASHEN always-on tuner leaf through its modes
 .param hi={vdd} mid={vdd/2}
 
 xdut vdd 0 vddl pd auto rstn tclk tclkl d0 d1 d2 d3 lc0 lc1 lc2 lc3 lbusy lstore
-+ lwrite lfail a0 a1 a2 a3 srch srchb done fail pdl ashen_tuner_keep
++ lwrite lfail a0 a1 a2 a3 srch srchb done fail pdl tune req ashen_tuner_keep
 
 * SUPPLY AND CONTROL PINS
 vvdd vdd 0 {vdd}
@@ -11,6 +11,11 @@ vpd pd 0 pwl(0 0 1500n 0 1501n {hi} 3100n {hi} 3101n 0)
 vauto auto 0 pwl(0 0 300n 0 301n {hi} 1050n {hi} 1051n 0 1150n 0 1151n {hi}
 + 1300n {hi} 1301n 0 1350n 0 1351n {hi})
 vrstn rstn 0 pwl(0 0 100n 0 101n {hi} 3300n {hi} 3301n 0)
+* TUNE: a 30 ns pulse at 330 ns starts the first search; one at 1100 ns with AUTO low
+* must be ignored; held high from 1160 to 1420 ns it must ask once; one at 3150 ns
+* while VDDL is still coming up must be kept until RSTN clears it at 3300 ns.
+vtune tune 0 pwl(0 0 330n 0 331n {hi} 360n {hi} 361n 0 1100n 0 1101n {hi} 1120n {hi} 1121n 0
++ 1160n 0 1161n {hi} 1420n {hi} 1421n 0 3150n 0 3151n {hi} 3180n {hi} 3181n 0)
 vtclk tclk 0 pulse(0 {vdd} 5n 1n 1n {tclk_period/2 - 1n} {tclk_period})
 
 * D PINS: 5, then 10 from 150 ns, then 5 from 1000 ns
@@ -72,24 +77,25 @@ ctclkl tclkl 0 20f
 cdone done 0 50f
 cfail fail 0 50f
 cpdl pdl 0 20f
+creq req 0 10f
 
 * Trapezoidal integration rings the supply current at every TCLK edge, which swamps a
 * nA average, so this deck integrates with gear.
 .options method=gear
 
 .control
-save v(pdl) v(a0) v(a1) v(a2) v(a3) v(srch) v(srchb) v(done) v(fail) v(tclkl) v(vddl) v(vdd) v(pd) i(vvdd)
+save v(req) v(tune) v(pdl) v(a0) v(a1) v(a2) v(a3) v(srch) v(srchb) v(done) v(fail) v(tclkl) v(vddl) v(vdd) v(pd) i(vvdd)
 tran 0.05n 3450n 0 0.1n
 
 let vsup = v(vdd)[0]
 define wrong(value, expected) (expected gt 0.5)*(value lt 0.9*vsup) + (expected lt 0.5)*(value gt 0.1*vsup)
 
 * CHECK POINTS
-* time, A code, SRCH, DONE, FAIL
+* time, A code, SRCH, DONE, FAIL. DONE falls with REQ at 1200 and 3200 ns.
 compose tchk values 80e-9 250e-9 380e-9 470e-9 570e-9 670e-9 780e-9 870e-9 1000e-9 1100e-9 1200e-9 1280e-9 1330e-9 1380e-9 1430e-9 1480e-9 1540e-9 2500e-9 2990e-9 3200e-9 3400e-9
 compose code values 5 10 0 6 9 11 11 4 11 5 11 2 5 2 11 0 11 11 11 11 0
 compose srchx values 0 0 0 1 1 1 0 1 0 0 0 1 0 1 0 1 0 0 0 0 0
-compose donex values 0 0 0 0 0 0 1 0 1 1 1 0 1 0 1 0 1 1 1 1 0
+compose donex values 0 0 0 0 0 0 1 0 1 1 0 0 1 0 1 0 1 1 1 0 0
 compose failx values 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 0
 
 let keep_errors = 0
@@ -119,10 +125,27 @@ while i lt length(tchk)
   let i = i + 1
 end
 
-* TCLKL blocked with AUTO low and in PD, running otherwise
+* REQ: set by a TUNE edge with the mode on, cleared by SRCH, AUTO low, PD and RSTN low
+compose treq values 320e-9 350e-9 450e-9 1115e-9 1140e-9 1200e-9 1280e-9 1415e-9 1440e-9 3200e-9 3280e-9 3400e-9
+compose reqx values 0 1 0 0 0 1 0 0 0 1 1 0
+let i = 0
+while i lt length(treq)
+  let t = treq[i]
+  meas tran vreq find v(req) at=$&t > /dev/null
+  if wrong(vreq, reqx[i]) gt 0
+    echo "wrong REQ at $&t s: $&vreq"
+  end
+  let keep_errors = keep_errors + wrong(vreq, reqx[i])
+  let i = i + 1
+end
+
+* TCLKL blocked with AUTO low, in PD and with no request or search, running otherwise
 meas tran clk_auto_low max v(tclkl) from=120n to=290n > /dev/null
-meas tran clk_run_max max v(tclkl) from=320n to=1040n > /dev/null
-meas tran clk_run_min min v(tclkl) from=320n to=1040n > /dev/null
+meas tran clk_no_req max v(tclkl) from=302n to=328n > /dev/null
+meas tran clk_run_max max v(tclkl) from=340n to=690n > /dev/null
+meas tran clk_run_min min v(tclkl) from=340n to=690n > /dev/null
+meas tran clk_idle max v(tclkl) from=720n to=795n > /dev/null
+let keep_errors = keep_errors + wrong(clk_no_req, 0) + wrong(clk_idle, 0)
 meas tran clk_pd max v(tclkl) from=1560n to=3090n > /dev/null
 meas tran clk_wake_max max v(tclkl) from=3150n to=3290n > /dev/null
 let keep_errors = keep_errors + wrong(clk_auto_low, 0) + wrong(clk_pd, 0)

@@ -57,18 +57,11 @@ module ashen_tuner #(
 
   assign clk_rst_n = reset_sync[1];
 
-  // TUNE CAPTURE
-  // TUNE clocks its own flop, so that a pulse shorter than a clk period is seen. The
-  // request is held clear while busy, so that an edge in a search is ignored.
-  logic tune_request, request_clear;
+  // TUNE REQUEST
+  // tune is the always-on leaf's request, set by a TUNE edge and cleared once busy is
+  // seen, so a level starts a search here and the edge survives the logic's power-up.
   logic [1:0] request_sync;
   logic busy_reg;
-
-  assign request_clear = abort | busy_reg;
-
-  always_ff @(posedge tune or posedge request_clear)
-    if (request_clear) tune_request <= 1'b0;
-    else tune_request <= 1'b1;
 
   // CLK DOMAIN STATE
   logic [2:0]            state;
@@ -123,7 +116,7 @@ module ashen_tuner #(
       dead_sync    <= 2'b00;
       beat         <= '0;
     end else begin
-      request_sync <= {request_sync[0], tune_request};
+      request_sync <= {request_sync[0], tune};
       ack_sync     <= {ack_sync[0], enable_sync[1]};
       dead_sync    <= clear_osc ? 2'b00 : {dead_sync[0], osc_dead};
       beat         <= beat + 5'd1;

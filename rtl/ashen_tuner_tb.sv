@@ -35,11 +35,10 @@ module ashen_tuner_tb;
   logic       clk, osc;
   logic [3:0] code;
   logic       busy, store, write, fail;
-
-  assign clk = tclk & auto_mode & ~pd;
+  logic       request, request_clear;
 
   ashen_tuner dut (
-      .clk, .rst_n(rstn), .pd, .auto(auto_mode), .tune, .osc,
+      .clk, .rst_n(rstn), .pd, .auto(auto_mode), .tune(request), .osc,
       .code, .busy, .store, .write, .fail
   );
 
@@ -47,6 +46,15 @@ module ashen_tuner_tb;
   logic [3:0] lc, kept, a_code, q_pins;
   logic       lbusy, lstore, lwrite, lfail, srch, done_latch, fail_latch;
   logic       done_pin, fail_pin;
+
+  // TUNE REQUEST AND CLOCK BLOCK
+  assign request_clear = ~rstn | pd | ~auto_mode | srch;
+
+  always_ff @(posedge tune or posedge request_clear)
+    if (request_clear) request <= 1'b0;
+    else request <= 1'b1;
+
+  assign clk = tclk & auto_mode & ~pd & (request | srch);
 
   assign lc     = pd ? 4'b0000 : code;
   assign lbusy  = ~pd & busy;
@@ -69,7 +77,7 @@ module ashen_tuner_tb;
 
   assign a_code   = auto_mode ? (srch ? lc : kept) : d_pins;
   assign q_pins   = a_code;
-  assign done_pin = done_latch & ~srch;
+  assign done_pin = done_latch & ~srch & ~request;
   assign fail_pin = fail_latch;
 
   // REFERENCE CLOCK
@@ -381,6 +389,28 @@ module ashen_tuner_tb;
       #1000;
       ok = ok && store_pulses == pulses + 1 && !busy;
       report("tune_held", ok, $sformatf("%0d searches, %s", store_pulses - pulses, outcome()));
+    end
+
+    // TUNE 5 ns after PD falls, with DONE high from the search before: DONE drops at
+    // the edge and the search runs
+    begin
+      bit done_dropped;
+      load_table(1);
+      search(20.0, 100.0, took);
+      pd = 1'b1;
+      #1000;
+      pd = 1'b0;
+      #5;
+      done_dropped = 1'b0;
+      fork
+        search(20.0, 100.0, took);
+        begin
+          #2;
+          done_dropped = !done_pin;
+        end
+      join
+      ok = done_dropped && took > 0.0 && acceptable(kept) && done_pin && !fail_pin;
+      report("tune_at_wake", ok, $sformatf("DONE dropped %b, %s, took %.2f us", done_dropped, outcome(), took));
     end
 
     // TCLK stopping mid-search: the osc watchdog ends it and holds STORE until a start

@@ -52,10 +52,12 @@ cwpdbi pdbi VSS 100f
 xcore VDD VSS INP INN OUTP OUTN IREF PD Q0 Q1 Q2 Q3 srch srchb cmp ashen_core
 
 xkeep VDD VSS vddl PD AUTO RSTN TCLK tclkl D0 D1 D2 D3 lc0 lc1 lc2 lc3 lbusy lstore
-+ lwrite lfail Q0 Q1 Q2 Q3 srch srchb DONE FAIL pdl ashen_tuner_keep
++ lwrite lfail Q0 Q1 Q2 Q3 srch srchb DONE FAIL pdl TUNE req ashen_tuner_keep
 
-* PDL stays high until VDDL is up, so the logic wakes in reset.
-xlogic tclkl RSTN pdl AUTO TUNE cmp lc0 lc1 lc2 lc3 lbusy lstore lwrite lfail vddl VSS
+* PDL stays high until VDDL is up, so the logic wakes in reset. The logic starts a
+* search on the level of req, the leaf's flip-flop clocked by TUNE, because TCLKL only
+* runs from a request to the end of the search.
+xlogic tclkl RSTN pdl AUTO req cmp lc0 lc1 lc2 lc3 lbusy lstore lwrite lfail vddl VSS
 + ashen_tuner
 
 .ends ashen

@@ -76,6 +76,38 @@ proc nand3 {x y a b c out wp wn} {
   return [expr {$x + 3*$step}]
 }
 
+# Inputs are listed from the output side of the NMOS stack down to VSS.
+proc nand {x y inputs out wp wn} {
+  global below step
+  set upper $out
+  set index 0
+  foreach input $inputs {
+    incr index
+    set lower [expr {$index == [llength $inputs] ? "VSS" : "${out}_s$index"}]
+    fet p $x $y $input $out VDD $wp
+    fet n $x [expr {$y + $below}] $input $upper $lower $wn
+    set upper $lower
+    set x [expr {$x + $step}]
+  }
+  return $x
+}
+
+# Inputs are listed from VDD down the PMOS stack to the output.
+proc nor {x y inputs out wp wn} {
+  global below step
+  set upper VDD
+  set index 0
+  foreach input $inputs {
+    incr index
+    set lower [expr {$index == [llength $inputs] ? $out : "${out}_s$index"}]
+    fet p $x $y $input $lower $upper $wp
+    fet n $x [expr {$y + $below}] $input $out VSS $wn
+    set upper $lower
+    set x [expr {$x + $step}]
+  }
+  return $x
+}
+
 proc nor2 {x y a b out wp wn} {
   global below step
   fet p $x $y $a ${out}_s VDD $wp
@@ -108,11 +140,11 @@ proc aoi222 {x y pairs out wp wn} {
 # Static latch with asynchronous clear. The pass gate loads x while enable is
 # high, and the clocked inverter closes the loop otherwise. With RSTN low, y is
 # forced high and the loop drives x low.
-proc latch {x y data enable enableb store out wp wn} {
+proc latch {x y data enable enableb store out wp wn {clear RSTN}} {
   global below step
   fet n $x [expr {$y + $below}] $enable $data ${store}_x 0.42
   fet p $x $y $enableb $data ${store}_x 0.42
-  set x [nand2 [expr {$x + $step}] $y ${store}_x RSTN ${store}_y 0.42 0.42]
+  set x [nand2 [expr {$x + $step}] $y ${store}_x $clear ${store}_y 0.42 0.42]
   fet p $x $y ${store}_y ${store}_f VDD 0.42
   fet p [expr {$x + $step}] $y $enable ${store}_x ${store}_f 0.42
   fet n $x [expr {$y + $below}] $enableb ${store}_x ${store}_g 0.42
@@ -134,7 +166,7 @@ set ports {
   VDD inout VSS inout VDDL out PD in AUTO in RSTN in TCLK in TCLKL out
   D0 in D1 in D2 in D3 in LC0 in LC1 in LC2 in LC3 in
   LBUSY in LSTORE in LWRITE in LFAIL in A0 out A1 out A2 out A3 out
-  SRCH out SRCHB out DONE out FAIL out PDL out
+  SRCH out SRCHB out DONE out FAIL out PDL out TUNE in REQ out
 }
 set index 0
 foreach {name direction} $ports {
@@ -185,11 +217,26 @@ row $y "CLOCK BLOCK" {TCLK meets nothing before this NAND3. With pdb low its NMO
 is cut at the top, so the toggling pin only moves gate charge.
 TCLKL driver 2/1 for 20 fF of clock input.}
 set x 0
-set x [nand3 $x $y pdb AUTO TCLK tclkb 1 1]
+set x [nor $x $y {REQ SRCH} ckoffb 1 0.42]
+set x [inv $x $y ckoffb ckon 1 0.5]
+set x [nand $x $y {pdb AUTO ckon TCLK} tclkb 1 1]
 set x [inv $x $y tclkb TCLKL 2 1]
+note [expr {$x - 2*$step}] [expr {$y + 180}] {TCLKL runs only from a request to the end of the search}
+
+# TUNE REQUEST
+set y 300
+row $y "TUNE REQUEST" {A flip-flop clocked by TUNE, cleared while a search runs or the mode is off. It sits
+on VDD, so an edge while VDDL is still coming up is kept, TUNE held high starts one
+search, and DONE falls at the edge. The logic starts on the level.}
+set x 0
+set x [inv $x $y TUNE tuneb 1 0.5]
+set x [nand $x $y {AUTO pdb RSTN} reqoffb 1 1]
+set x [nor $x $y {reqoffb SRCH} reqkeep 1 0.42]
+set x [latch $x $y VDD tuneb TUNE reqm reqmaster 1 0.5 reqkeep]
+set x [latch $x $y reqmaster TUNE tuneb reqs REQ 1 0.5 reqkeep]
 
 # ISOLATION
-set y 300
+set y 600
 row $y "ISOLATION" {Each input from the VDDL domain meets one NAND2 with act. While act is low
 the NMOS at VSS is off and the act PMOS holds the output high, so a floating
 or mid-rail input draws no current and is read as 0.}
@@ -204,15 +251,16 @@ foreach input {LBUSY LSTORE LWRITE LFAIL LC0 LC1 LC2 LC3} {
 }
 
 # SEARCH ENABLES AND STORE STROBES
-set y 600
+set y 900
 row $y "SEARCH ENABLES AND STORE STROBES" {SRCH and SRCHB drivers 4/2 for 100 fF each.
-sen opens the DONE and FAIL latches, wen the code latches.}
+sen opens the DONE and FAIL latches, wen the code latches. PD and AUTO close them
+within two gates, before an abort reaches the data through the logic's reset.}
 set x 0
 set x [inv $x $y lbusyn SRCH 4 2 2 1]
 set x [inv $x $y lbusyn srchd 1 0.5]
 set x [inv $x $y srchd SRCHB 4 2 2 1]
-set x [inv $x $y lstoren sen 1 0.5]
-set x [nor2 $x $y lstoren lwriten wen 2 0.5]
+set x [nor $x $y {PD autob lstoren} sen 1 0.5]
+set x [nor $x $y {PD autob lstoren lwriten} wen 2 0.5]
 set x [inv $x $y wen wenb 1 0.5]
 set x [inv $x $y lfailn fail_d 1 0.5]
 foreach bit {0 1 2 3} {
@@ -220,23 +268,23 @@ foreach bit {0 1 2 3} {
 }
 
 # LATCHES
-set y 900
+set y 1200
 row $y "LATCHES" {Minimum pass gates and loop devices: the loop is open while the pass gate
 is on, so nothing has to be overdriven. RSTN clears all six at once.}
 set x 0
 foreach bit {0 1 2 3} {
   set x [latch $x $y lc$bit wen wenb code$bit k$bit 1 0.5]
 }
-set y 1200
+set y 1500
 set x 0
 set x [latch $x $y VDD sen lstoren done ""  1 0.5]
 set x [latch $x $y fail_d sen lstoren fail FAIL 2 1]
 note [expr {$x - $step}] [expr {$y - 60}] {FAIL, 2/1 for 50 fF}
-set x [nor2 $x $y done_y SRCH DONE 3 1]
-note [expr {$x - 2*$step}] [expr {$y - 60}] {DONE = done & ~SRCH, 3/1 for 50 fF}
+set x [nor $x $y {done_y SRCH REQ} DONE 3 1]
+note [expr {$x - 3*$step}] [expr {$y - 60}] {DONE = done & ~SRCH & ~REQ, 3/1 for 50 fF}
 
 # CODE MULTIPLEXER
-set y 1500
+set y 1800
 row $y "CODE MULTIPLEXER" {SRCH already holds AUTO, so A = SRCH ? LC : AUTO ? K : D takes three
 exclusive selects. A3 drives 290 um of nfet_01v8 switch gate (about 0.5 pF) and each
 bit below half as much. The 6/3 driver gives a 1.0 to 1.6 ns rise over the corners.}
@@ -245,7 +293,7 @@ set x [inv $x $y AUTO autob 1 0.5]
 set x [nor2 $x $y autob SRCH selk 2 0.5]
 set drivers {0 {0.84 0.42 1 1} 1 {1.5 0.75 1 1} 2 {3 1.5 1 1} 3 {6 3 2 1}}
 foreach bit {0 1 2 3} {
-  set y [expr {1800 + 300*$bit}]
+  set y [expr {2100 + 300*$bit}]
   set x 0
   set x [aoi222 $x $y [list lc$bit SRCH k$bit selk D$bit autob] a${bit}n 3 1]
   lassign [dict get $drivers $bit] wp wn nfp nfn
