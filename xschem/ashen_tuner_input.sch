@@ -1,0 +1,58 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {SERIES SWITCHES} -300 -340 0 0 0.3 0.3 {}
+T {nfet_03v3_nvt, 8 x 10/0.5 a side: the native threshold leaves 0.6 V of drive on a
+1 V signal at 1.62 V, so the side stays under 100 Ohm at every corner where a
+thin-oxide gate of the same capacitance would not (about 750 Ohm a device at ss_hot)} -300 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 0 0 0 {name=MS1 L=0.5 W=10 nf=1 mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=SRCHB}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=GP}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=INP}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+T {closed while SRCH is low} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 0 0 0 {name=MS2 L=0.5 W=10 nf=1 mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l5 lab=SRCHB}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l6 lab=GN}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=INN}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
+T {VCM TIES} -300 160 0 0 0.3 0.3 {}
+T {Minimum devices: they only hold the G1 gates at VCM during a search} -300 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MT1 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l9 lab=SRCH}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l10 lab=GP}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l11 lab=VCM}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l12 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=MT2 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 280 300 0 0 {name=l13 lab=SRCH}
+C {devices/lab_pin.sym} 320 270 0 0 {name=l14 lab=GN}
+C {devices/lab_pin.sym} 320 330 0 0 {name=l15 lab=VCM}
+C {devices/lab_pin.sym} 320 300 0 0 {name=l16 lab=VSS}
+C {devices/iopin.sym} -600 -300 0 0 {name=p1 lab=INP}
+C {devices/iopin.sym} -600 -270 0 0 {name=p2 lab=INN}
+C {devices/iopin.sym} -600 -240 0 0 {name=p3 lab=GP}
+C {devices/iopin.sym} -600 -210 0 0 {name=p4 lab=GN}
+C {devices/ipin.sym} -600 -180 0 0 {name=p5 lab=VCM}
+C {devices/ipin.sym} -600 -150 0 0 {name=p6 lab=SRCH}
+C {devices/ipin.sym} -600 -120 0 0 {name=p7 lab=SRCHB}
+C {devices/iopin.sym} -600 -90 0 0 {name=p8 lab=VDD}
+C {devices/iopin.sym} -600 -60 0 0 {name=p9 lab=VSS}
