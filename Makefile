@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
-LEAVES := ashen_transconductor ashen_cap_array ashen_hold ashen_replica_bias ashen_tuner_keep
+LEAVES := ashen_transconductor ashen_cap_array ashen_hold ashen_replica_bias ashen_tuner_input ashen_comparator ashen_injection ashen_tuner_keep
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 DRAWN_LEAVES := ashen_transconductor ashen_cap_array ashen_hold
 LVS_NETLISTS := $(DRAWN_LEAVES:%=$(BUILD)/lvs/%.spice) $(BUILD)/lvs/ashen_biquad.spice
@@ -12,8 +12,9 @@ LVS_NETLISTS := $(DRAWN_LEAVES:%=$(BUILD)/lvs/%.spice) $(BUILD)/lvs/ashen_biquad
 all: netlists lvs-netlists layout
 
 # every signoff configuration of the filter reads the leaves, the LVS netlist of the
-# biquad and its layout
-SIGNOFF_INPUTS := netlists lvs-netlists layout
+# biquad and its layout; the tuning bench reads the logic's Icarus image, and the
+# powerdown and logic_power benches its synthesised netlist
+SIGNOFF_INPUTS := netlists lvs-netlists layout tuner-cosim synth
 
 tools:
 	@for tool in xschem ngspice signoff tclsh iverilog vvp verilator; do \
@@ -87,6 +88,27 @@ crossings: $(SIGNOFF_INPUTS) silicon-view
 	signoff sim benches/crossings.toml input_cm --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4 \
 	  2>&1 | tee $(BUILD)/crossings/input_cm.log
 
+# the tuner's records, outside CI, about 100 minutes on 8 cores: the relay oscillation
+# against fc at the five corners and six crossings (finding T1), a search from reset on
+# the sign-off view at the same eleven corners, searches at tt at -40 and 85 C (each
+# also reads fc at every code, so the drift of the code kept at 27 C), a search with a
+# 30 mV in-band tone at the input (finding T3), and PD in the middle of a search on the
+# schematic view
+TUNING_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,$(CROSSING_CORNERS)
+.PHONY: tuning-records
+tuning-records: $(SIGNOFF_INPUTS)
+	@mkdir -p $(BUILD)/tuning_records
+	signoff sim benches/crossings.toml oscillation --corner $(TUNING_CORNERS) --samples 0 -j 8 \
+	  2>&1 | tee $(BUILD)/tuning_records/oscillation.log
+	signoff sim benches/crossings.toml tuning --corner $(TUNING_CORNERS) --samples 0 -j 8 \
+	  2>&1 | tee $(BUILD)/tuning_records/tuning.log
+	signoff sim benches/crossings.toml tuning --corner tt --samples 0 --at temp=-40,85 -j 2 \
+	  2>&1 | tee $(BUILD)/tuning_records/tuning_temperature.log
+	signoff sim benches/crossings.toml tuning --corner tt --samples 0 --at amp1=0.03 \
+	  2>&1 | tee $(BUILD)/tuning_records/tuning_tone.log
+	signoff sim benches/crossings.toml tuning_abort --corner tt --samples 0 --schematic \
+	  2>&1 | tee $(BUILD)/tuning_records/tuning_abort.log
+
 # the model's long records, outside CI: compression and two tones at five corners with
 # transistor spot checks; writes doc/model_records.rst and doc/ashen_compression.png
 records: $(SIGNOFF_INPUTS)
@@ -98,7 +120,7 @@ records: $(SIGNOFF_INPUTS)
 # run that gave no value fails the target.
 LINEARITY_CORNERS := tt,ss_cold
 
-linearity: netlists lvs-netlists layout
+linearity: $(SIGNOFF_INPUTS)
 	@mkdir -p $(BUILD)/linearity
 	-signoff sim signoff/ashen.toml intermod --corner $(LINEARITY_CORNERS) --at tone=0.005,0.01,0.025,0.05 -j 3 \
 	  > $(BUILD)/linearity/intermod.log 2>&1
