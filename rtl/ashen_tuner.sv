@@ -4,7 +4,7 @@
 module ashen_tuner #(
     parameter int SETTLE          = 32,   // clk cycles after each code change
     parameter int W_SHORT         = 128,  // clk cycles of a trial count
-    parameter int TARGET_QUARTERS = 948,  // long-window count of the target, in quarter counts
+    parameter int TARGET_QUARTERS = 933,  // long-window count of the target, in quarter counts: 15 MHz less the 2.84% mean offset, over 16 us
     parameter int FAIL_MARGIN     = 76,   // quarter counts beyond an end code before FAIL
     parameter int ACK_TIMEOUT     = 64    // clk cycles for the count enable to come back
 ) (

@@ -6,11 +6,11 @@
 module ashen_tuner_tb;
 
   localparam real TCLK_MHZ = 32.0;
-  localparam int  TARGET_QUARTERS = 948;
+  localparam int  TARGET_QUARTERS = 933;
   localparam real TARGET_COUNT = TARGET_QUARTERS / 4.0;
   localparam real LONG_US = 512 / TCLK_MHZ;
   localparam real SHORT_US = 128 / TCLK_MHZ;
-  localparam real OFFSET = -0.012;  // oscillation against fc, the mean that the target takes out
+  localparam real OFFSET = -0.0284;  // oscillation against fc, the mean of the oscillation bench at five corners (extracted)
   localparam real RESOLUTION = 2.0;  // long counts within which two codes are equally near
 
   // FC TABLES, MHz at codes 0 to 15

@@ -35,11 +35,21 @@ proc spice_name {name} {
     return [string map {[ _ ] {} . _ $ _} $name]
 }
 
+# Each cell's port order and transistor subcircuit, from the kit's SPICE library
 set cell_ports [dict create]
+set cell_text [dict create]
 set handle [open $cell_spice]
+set current ""
 while {[gets $handle line] >= 0} {
     if {[regexp {^\.subckt\s+(sky130_fd_sc_hd__\S+)\s+(.*)$} $line -> cell ports]} {
         dict set cell_ports $cell [split [string trim $ports]]
+        set current $cell
+    }
+    if {$current ne ""} {
+        dict append cell_text $current "$line\n"
+        if {[regexp {^\.ends} $line]} {
+            set current ""
+        }
     }
 }
 close $handle
@@ -52,6 +62,7 @@ if {[regexp {\massign\M} $netlist]} {
 }
 
 set supplies {VPWR VDDL VPB VDDL VGND VSS VNB VSS}
+set used [dict create]
 set lines {}
 set count 0
 foreach {whole cell instance connections} [regexp -all -inline {(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\(([^;]*)\);} $netlist] {
@@ -76,12 +87,19 @@ foreach {whole cell instance connections} [regexp -all -inline {(sky130_fd_sc_hd
         lappend nodes [dict get $pins $port]
     }
     lappend lines "x[spice_name $instance] [join $nodes] $cell"
+    dict set used $cell 1
     incr count
 }
 
 set ports {clk rst_n pd auto tune osc code_0 code_1 code_2 code_3 busy store write fail}
 set handle [open [file join $out ashen_tuner.spice] w]
 puts $handle "* ashen_tuner on sky130_fd_sc_hd, written by rtl/synth.tcl"
+puts $handle "* Self-contained: the transistor subcircuits of the cells it uses follow, as the kit's"
+puts $handle "* library at [file tail $cell_spice] writes them."
+puts $handle ""
+foreach cell [lsort [dict keys $used]] {
+    puts -nonewline $handle [dict get $cell_text $cell]
+}
 puts $handle ""
 puts $handle ".subckt ashen_tuner_cells [join $ports] VDDL VSS"
 puts $handle [join $lines \n]
