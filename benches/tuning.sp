@@ -12,6 +12,10 @@ xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q
 .include ../spice/ashen.spice
 .include include/tuner_cosim.spi
 
+* With XSPICE devices in the deck ngspice cuts trtol from 7 to 1, which halves the
+* time step through the whole search; xtrtol keeps the analog benches' default.
+.options xtrtol=7
+
 .csparam tstop={ttune + tsearch}
 .csparam tune_start={ttune}
 .csparam idle_begin={ttune - 600n}
