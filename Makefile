@@ -92,8 +92,8 @@ crossings: $(SIGNOFF_INPUTS) silicon-view
 # against fc at the five corners and six crossings (finding T1), a search from reset on
 # the sign-off view at the same eleven corners, searches at tt at -40 and 85 C (each
 # also reads fc at every code, so the drift of the code kept at 27 C), a search with a
-# 30 mV in-band tone at the input (finding T3), and PD in the middle of a search on the
-# schematic view
+# 30 mV in-band tone at the input (finding T3), PD in the middle of a search on the
+# schematic view, and the synthesised logic's supply power on transistors at tt
 TUNING_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,$(CROSSING_CORNERS)
 .PHONY: tuning-records
 tuning-records: $(SIGNOFF_INPUTS)
@@ -108,6 +108,8 @@ tuning-records: $(SIGNOFF_INPUTS)
 	  2>&1 | tee $(BUILD)/tuning_records/tuning_tone.log
 	signoff sim benches/crossings.toml tuning_abort --corner tt --samples 0 --schematic \
 	  2>&1 | tee $(BUILD)/tuning_records/tuning_abort.log
+	signoff sim benches/crossings.toml logic_power --corner tt --samples 0 \
+	  2>&1 | tee $(BUILD)/tuning_records/logic_power.log
 
 # the model's long records, outside CI: compression and two tones at five corners with
 # transistor spot checks; writes doc/model_records.rst and doc/ashen_compression.png

@@ -2,8 +2,8 @@ ASHEN tuner logic on transistors: supply power while a search runs
 
 * The synthesised netlist (sky130_fd_sc_hd, every cell on transistors) on its own
 * supply, clocked at 32 MHz, with a 14.6 MHz oscillator standing in for the comparator.
-* The average covers the four trial windows and the start of the first long count,
-* which is the logic's busiest stretch: the oscillator's counter and the timer both run.
+* The average covers 2 us of the first trial window, the logic's busiest stretch, when
+* the oscillator's counter and the timer both run.
 .param tclk_period=31.25n tosc=68.5n
 .include ../build/synth/ashen_tuner.spice
 
@@ -29,10 +29,10 @@ cfail fail 0 20f
 
 .control
 save i(vvddl) busy
-tran 0.1n 24u 0 0.5n
+tran 0.1n 4u 0 1n
 meas tran logic_busy_at when v(busy)=0.9 rise=1
 meas tran logic_idle_a avg i(vvddl) from=150n to=290n
-meas tran logic_search_a avg i(vvddl) from=1u to=23u
+meas tran logic_search_a avg i(vvddl) from=1.8u to=3.8u
 let logic_idle_uw = -1e6*logic_idle_a*@vvddl[dc]
 let logic_power_mw = -1e3*logic_search_a*@vvddl[dc]
 echo "logic_idle_uw = $&logic_idle_uw"

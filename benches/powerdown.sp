@@ -5,7 +5,7 @@ ASHEN power-down supply current
 .include include/fixture.spi
 * AUTO high, so that only PD blocks TCLK, after a reset
 .param auto=1 trst=200n tclk_on=1
-.param tclock=10u                      $ TCLK toggles over the last tclock of PD
+.param tclock=2u                       $ TCLK toggles over the last tclock of PD, 64 periods
 .param tclk_start={tpd1 + tpark - tclock}
 xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q0 q1 q2 q3 ashen
 .include ../spice/ashen.spice

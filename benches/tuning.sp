@@ -36,7 +36,7 @@ meas tran tuning_q2 find v(q2) at=$&tstop
 meas tran tuning_q3 find v(q3) at=$&tstop
 meas tran tuning_fail find v(fail) at=$&tstop
 
-let tuning_supply = v(vdd)[0]
+let tuning_supply = @vdd[dc]
 let tuning_bits = floor(tuning_q0/tuning_supply + 0.5) + 2*floor(tuning_q1/tuning_supply + 0.5)
 let tuning_kept = tuning_bits + 4*floor(tuning_q2/tuning_supply + 0.5) + 8*floor(tuning_q3/tuning_supply + 0.5)
 let tuning_time = 1e6*(tuning_done_at - tune_start)
@@ -46,6 +46,8 @@ echo "kept_code = $&tuning_kept"
 echo "fail_flag = $&tuning_flag"
 echo "tune_time_us = $&tuning_time"
 echo "search_power_mw = $&tuning_power"
+
+* vectors vanish with the next analysis, so the kept code goes on in a variable
 set trim_watch = "$&tuning_kept"
 alterparam auto = 0
 alterparam trst = -1
@@ -59,7 +61,7 @@ alterparam tclk_on = 0
 .control
 let tuning_fc_mhz = $trim_watch_fc/1e6
 let tuning_error = 100*abs(tuning_fc_mhz/15 - 1)
-let tuning_step = tuning_kept - $trim_code
+let tuning_step = $trim_watch - $trim_code
 echo "tuned_fc_mhz = $&tuning_fc_mhz"
 echo "tuned_fc_error_pct = $&tuning_error"
 echo "tuned_code_step = $&tuning_step"

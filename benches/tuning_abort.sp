@@ -20,7 +20,7 @@ xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 tclk tunepin auto rstn done fai
 .control
 save i(vdd) done fail q0 q1 q2 q3 xdut.srch
 tran 1n 140u 0 2n
-let abort_supply = v(vdd)[0]
+let abort_supply = @vdd[dc]
 define abort_code(t0, t1, t2, t3) floor(t0/abort_supply + 0.5) + 2*floor(t1/abort_supply + 0.5) + 4*floor(t2/abort_supply + 0.5) + 8*floor(t3/abort_supply + 0.5)
 foreach abort_at 61u 66u 73u 76u 79u 139u
   meas tran abort_q0 find v(q0) at=$abort_at > /dev/null

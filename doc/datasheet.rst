@@ -53,9 +53,32 @@ Pins
      - power-down, active high, CMOS levels
    * - D0 to D3
      - input
-     - tuning code, D3 is the MSB; a larger code adds capacitance and lowers fc
+     - tuning code while AUTO is low, D3 is the MSB; a larger code adds capacitance and lowers fc
+   * - TCLK
+     - input
+     - tuner reference clock, 32 MHz nominal; blocked at the pin in power-down and between searches
+   * - TUNE
+     - input
+     - a rising edge asks for a search while AUTO is high, PD low and RSTN high
+   * - AUTO
+     - input
+     - high: the code kept by the tuner drives the arrays; low: D0 to D3 do
+   * - RSTN
+     - input
+     - active-low reset of the tuner, kept code included; aborts a search
+   * - DONE
+     - output
+     - low from reset and from a TUNE edge to the end of the search, high once a search has completed
+   * - FAIL
+     - output
+     - high when the last search found no oscillation or a target beyond the codes' range
+   * - Q0 to Q3
+     - output
+     - the code that drives the arrays, Q3 is the MSB
 
-The SPICE subcircuit is ``ashen VDD VSS INP INN OUTP OUTN IREF PD D0 D1 D2 D3``.
+The SPICE subcircuit is ``ashen VDD VSS INP INN OUTP OUTN IREF PD D0 D1 D2 D3 TCLK
+TUNE AUTO RSTN DONE FAIL Q0 Q1 Q2 Q3``. With AUTO low, TCLK quiet and RSTN high the
+macro is the specified filter, and every row below is taken that way.
 
 Operating conditions
 --------------------
