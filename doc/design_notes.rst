@@ -1207,6 +1207,65 @@ Design failures
     halved where the model fails. The fault then reads 1.13% at ss_cold and 16.77%
     at tt (``signoff sim`` on a patched copy of commit 9c322d7).
 
+29. **The logic woke in a random state.** The logic's flip-flops sit on VDDL, which the
+    header cuts in power-down, and come back with random contents, so a released
+    macro could start a search or raise STORE by itself (found while writing the
+    always-on leaf, before its bench ran). Fix: PDL, a detector on the always-on
+    supply, holds the logic in reset and the isolation closed until VDDL is above
+    about 1.2 V.
+30. **A TUNE edge at wake-up was lost, and DONE lied while a request waited.** The
+    plan had the logic sample TUNE on TCLK, so an edge while VDDL was coming up or
+    while TCLK was blocked never arrived, and DONE stayed high from the last search
+    (review finding R3). Fix: a request flip-flop on the always-on supply clocked by
+    TUNE, which the logic reads as a level, and DONE low while it is set. The leaf
+    bench checks REQ at twelve points and the testbench has the case tune_at_wake.
+31. **xschem exited with status 10 on the leaf.** The generator of the always-on
+    leaf placed a new row of gates 150 units below the clock block, so the labels of
+    its sources overlapped those of the row above, xschem merged them (VSS with VDD
+    among others) and make stopped, although a netlist was written. The error shows
+    only in xschem's log (``-l``), since ``-q`` prints nothing. Fix: rows 300 units
+    apart.
+32. **CMP floated while the comparator was off.** The first comparator left its
+    output stage unpowered with SRCH low, so CMP could hold the injection cell's
+    steering gates at mid-rail (review finding R8). Fix: the output stage is a NOR
+    with SRCHB.
+33. **Thin-oxide PMOS leaking in the idle tuner.** The comparator's enable, inverter
+    and output PMOS and the injection cell's ladder switch were pfet_01v8, which
+    leaks about 57 nA/um at ff_hot and 1.98 V, about 0.2 uA in all. Found by reading
+    the netlists against the leaf's figure, not in a run. Fix: pfet_01v8_hvt, the
+    inverter and NOR PMOS widened by half. The powerdown bench at ff_hot then reads
+    0.251 uA with the whole tuner and TCLK running (``signoff sim signoff/ashen.toml
+    powerdown --corner ff_hot`` on the circuits of commit dace7cc, TCLK over the
+    last 10 us of power-down).
+34. **The tuning deck lost its own figures.** It read the supply as ``v(vdd)[0]``,
+    which was not saved, and computed the code step from a vector that the AC search
+    had dropped, so the first run at tt gave no kept code. Fix: ``@vdd[dc]`` and the
+    kept code carried in a variable.
+35. **A search is too slow for CI.** With XSPICE devices in the deck ngspice cuts
+    trtol from 7 to 1, which halved the time step. With xtrtol back at 7 a search
+    still takes about 25 minutes of one core a corner on the schematic view (73,800
+    time points at about 20 ms each) and about 40 on the sign-off view, against the
+    30 minutes that the whole of CI may take. Fix: none within CI. The search rows
+    run outside CI in benches/crossings.toml by ``make tuning-records``, signoff/pending
+    says so, and CI keeps the logic's testbench, the leaf bench, the power-down bench
+    with the tuner on transistors and the tuner's load.
+36. **The logic's power run did not end.** 24 us of the synthesised logic on
+    transistors at a 0.1 ns step ran for more than 25 minutes without ending. Fix: a
+    2 us window of the first trial count at a 1 ns step, outside CI.
+37. **make's database test started a sign-off.** ``make -pnq`` runs a recipe that
+    names ``$(MAKE)`` even when asked not to, so a check recipe that called ``$(MAKE)
+    test`` (to start the searches beside the tests) started two sign-off runs from
+    inside tests/make_targets.tcl. Fix: the check recipe calls no ``$(MAKE)``.
+38. **The idle input switches load G1 of biquad 1 far beyond 2%.** The series
+    switches (8 x 10/0.5 nfet_03v3_nvt a side, under 100 Ohm at every corner for the
+    noise budget) add 180 to 196 fF to nodes of 126 to 136 fF, 135 to 159%, while the
+    comparator adds 0.06% to the outputs and the injection unit 0.5% to V1 of biquad
+    1 (tuner_load bench, ``signoff run signoff/ashen_tuning.toml`` at the five corners
+    on the circuits of commit dace7cc; 159% at ss_hot). A switch's on-resistance and capacitance
+    trade one for the other, and 2% of the node (about 2.7 fF) allows a switch of
+    several kOhm, which would more than double the source's noise. One attempt (the
+    switch as built) is recorded, and the row stays open in signoff/pending.
+
 Three attempts at 0 to +1 dB a biquad
 -------------------------------------
 

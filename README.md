@@ -15,7 +15,11 @@ view) and on the same netlist without the met4-over-met3 capacitance that Magic
 counts inside the MIMs (the silicon view). A real-number SystemVerilog model of the
 cascade, with a cubic on its input and loop cells, is fitted to the extracted biquad
 at each corner and compared with the filter in sign-off, including its in-band
-intermodulation and desensitisation. The datasheet is doc/datasheet.rst.
+intermodulation and desensitisation. An automatic tuner finds the code on chip: with
+AUTO high it opens the input, closes the filter into a relay oscillator through a
+comparator and an injection cell, counts the oscillation against a 32 MHz TCLK and
+keeps the code whose count is nearest the target, in latches that survive power-down.
+The datasheet is doc/datasheet.rst.
 
 The technique is that of "A CMOS 15 MHz, 2.6 mW, sixth-order bandpass Gm-C filter"
 (Yoo, Jung and Kim, Journal of the Korean Institute of Electronics Engineers, 1997,
@@ -44,9 +48,17 @@ in Korean; title given in translation), Sections II and III.
 | OUTP, OUTN | output | differential bandpass output, common mode VDD/2, up to 0.5 pF a side |
 | IREF | input | 10 uA reference current sunk into the macro |
 | PD | input | power-down, active high |
-| D0 to D3 | input | tuning code, D3 is the MSB, a larger code is more capacitance |
+| D0 to D3 | input | tuning code while AUTO is low, D3 is the MSB, a larger code is more capacitance |
+| TCLK | input | tuner reference clock, 32 MHz |
+| TUNE | input | a rising edge asks for a search while AUTO is high |
+| AUTO | input | high: the tuner's kept code drives the arrays; low: D0 to D3 do |
+| RSTN | input | active-low reset of the tuner and its kept code |
+| DONE | output | high once a search has completed, low from reset and while one is asked for or runs |
+| FAIL | output | high when the last search found no oscillation or a target beyond the codes |
+| Q0 to Q3 | output | the code on the arrays |
 
-The subcircuit is `ashen VDD VSS INP INN OUTP OUTN IREF PD D0 D1 D2 D3`.
+The subcircuit is `ashen VDD VSS INP INN OUTP OUTN IREF PD D0 D1 D2 D3 TCLK TUNE AUTO
+RSTN DONE FAIL Q0 Q1 Q2 Q3`. With AUTO low the macro is the specified filter.
 
 ## Results
 
@@ -110,7 +122,7 @@ make check      # the tests of the measurement code, the fit and the model, then
 ```
 
 `make check` is what `.ci/run` calls after installing its packages. It needs
-ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Verilator, tclsh and the
+ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Verilator, yosys, tclsh and the
 sky130A kit under
 `$PDK_ROOT` (default `/opt/pdk`), and it needs `signoff`, the sign-off command
 installed on the project's machines. Only a last line of `SIGNOFF PASS` from
@@ -118,11 +130,14 @@ installed on the project's machines. Only a last line of `SIGNOFF PASS` from
 list in `signoff/pending`, which CI prints. While designing, one bench runs at one
 corner with `signoff sim signoff/ashen.toml BENCH --corner tt`.
 
-Four targets run outside CI, and their results are recorded in doc/: `make
+Five targets run outside CI, and their results are recorded in doc/: `make
 crossings` (each block's shortest bench at six crossing corners, the response on the
 silicon view at the same corners, fc against supply and temperature, stage mismatch,
 a 1 ms supply ramp, the input common-mode range and a wake-up with IREF gated by PD),
-`make records` (the model's compression and two-tone records with transistor spot
+`make tuning-records` (the relay oscillation against fc at the five corners and six
+crossings and a search at the five corners on the sign-off view, then searches on the
+schematic view at the crossings, at -40 and 85 C, with an in-band tone and with PD in
+the middle, and the logic's power on transistors), `make records` (the model's compression and two-tone records with transistor spot
 checks), `make linearity` (in-band IM3 against tone level and desensitisation against
 blocker level at tt and ss_cold, in doc/linearity_records.rst) and `make plots` (the
 layout picture and the datasheet plots). `make records` and `make plots` also need
@@ -135,6 +150,7 @@ gnuplot 6 (Debian package gnuplot-nox).
 | `signoff/ashen.toml` | the filter at five corners with the drawn biquad extracted and placed three times; includes the locked limits through `benches/ashen_schematic.toml` |
 | `signoff/ashen_silicon.toml` | the response of the filter at five corners on the silicon view of the drawn biquad (Magic's extraction less the met4-over-met3 coupling inside the MIMs, made by `layout/silicon_view.tcl`), with its own fc rows |
 | `signoff/ashen_biquad.toml` | one drawn biquad: DRC in KLayout and Magic, LVS, extraction, and its own centre-frequency row at tt, ss_hot and ff_cold |
+| `signoff/ashen_tuning.toml` | the automatic tuning at five corners on the schematic view: a search from reset with the logic in d_cosim (Icarus), the code it keeps against the AC search's, and the load of the idle tuner on the filter nodes |
 | `benches/ashen_schematic.toml` | the same benches and rows with every block from its schematic and wire-load estimates (the schematic column) |
 | `benches/crossings.toml`, `benches/crossings_silicon.toml` | the six crossing corners on both views, the input common-mode bench and the wake-up with IREF gated, used by `make crossings` |
 | `benches/records.toml`, `benches/plots.toml` | the transistor spot checks of `make records` and the plot decks of `make plots` |
@@ -143,7 +159,8 @@ gnuplot 6 (Debian package gnuplot-nox).
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols: transconductor, capacitor array, hold switches, replica bias |
+| `xschem/` | leaf schematics and symbols: transconductor, capacitor array, hold switches, replica bias, and the tuner's input switches, comparator, injection cell and always-on leaf (the last typed out by `xschem/ashen_tuner_keep.tcl`) |
+| `rtl/` | the tuner's logic in SystemVerilog, its self-checking testbench and the yosys script that maps it to sky130_fd_sc_hd |
 | `spice/` | the biquad and the top level, as SPICE above the leaves |
 | `layout/` | Magic Tcl of the drawn biquad (one script a cell, shared drawing helpers and a batch driver), the LVS netlist writer, the silicon-view script and the KLayout picture script |
 | `benches/` | one ngspice deck a bench, and the model bench `model.tcl`; `benches/include/` holds the shared fixture, trim search, operating-point check, measurements and the biquad fit |
