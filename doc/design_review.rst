@@ -325,3 +325,131 @@ design notes.
      - note
      - State the load and recompute from an AC run of the network in the filter.
      - none; the network is not in the product
+
+Review of the automatic tuning
+------------------------------
+
+Milestone 5 adds the tuner of the plan's automatic tuning section. Findings T1 to T6
+came from the review of the plan and changed it before design. The cells, the logic
+and the benches then changed the plan once more (the TUNE request kept in the
+always-on leaf, TCLK gated to a search, the order of the enables), and that changed
+plan went to one fresh reviewer with the specification only. That reviewer read it
+and worked the cases by hand, with no simulation, and gave findings R1 to R8. Rows
+say where a case is a record outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The oscillation's offset from fc is larger and wider than budgeted:
+       comparator delay, each biquad's zero, hysteresis and amplitude each move it.
+     - serious
+     - Offset measured on the sign-off view at the five corners and six crossings
+       against the AC search's fc at the same code. Its five-corner mean (-2.84%)
+       is in the logic's target, and every corner lies within +-1.5% of it.
+     - oscillation bench, ``make tuning-records`` (outside CI); table in the design
+       notes (Automatic tuning)
+   * - T2
+     - The final step fails at the end codes (code 0 never counted, 15 wrapping
+       to 0, the farther code kept at a wide step).
+     - serious
+     - The long count is made on whichever of result and neighbour is not yet
+       counted, clamped to 0 to 15, and FAIL is set for a target beyond the range
+       by more than the margin.
+     - tuner_logic bench: cases at and beyond codes 0 and 15 at every corner's fc
+       table
+   * - T3
+     - A live input steers the search: 30 mV in band pulls the loop by more than a
+       code step.
+     - serious
+     - Series switches open G1 of biquad 1 from INP and INN during a search and
+       tie its gates to VCM.
+     - tuning bench with a 30 mV tone, ``make tuning-records`` (outside CI)
+   * - T4
+     - An abort keeps a trial code, needs TCLK and leaves the analog biased.
+     - serious
+     - Trial register apart from the kept code, asynchronous abort on PD, AUTO and
+       RSTN, watchdog for a stopped TCLK or a dead oscillator.
+     - tuner_logic bench (aborts, TCLK stopping, dead oscillator); tuning_abort
+       record (outside CI)
+   * - T5
+     - The logic leaks about 1 uA at ff_hot in PD and a running TCLK adds about
+       40 uA.
+     - serious
+     - Header on the logic's supply, TCLK blocked at the pin, the code in latches on
+       the always-on supply behind isolation.
+     - powerdown bench with the synthesised logic on transistors and TCLK toggling
+       through PD
+   * - T6
+     - A count read mid-carry can jump by 16, a search cannot fit in a wake-up, and
+       a model cubic checked on its own fit is circular.
+     - minor
+     - The count is read once stopped, behind a returned flag. Searches never run
+       inside a wake-up, and the drift between searches is given in the datasheet.
+     - tuner_logic bench (counts at 4 and 50 MHz); datasheet (Automatic tuning)
+   * - R1
+     - The comparator's offset and hysteresis are a large part of the output
+       amplitude, which the plan put near 17 mVpp, and move the switching points.
+     - serious
+     - Three resistor-loaded preamplifier stages with no positive feedback ahead of
+       the output stage, and dV set for 25 to 30 mVpp at the output. The measured
+       offset spread is within the budget at every corner and crossing. A mismatch
+       run of the oscillation bench was not made.
+     - oscillation bench, ``make tuning-records`` (outside CI)
+   * - R2
+     - PD or AUTO falling while STORE is high can write a half-formed code into the
+       always-on latches.
+     - serious
+     - The store enables take PD and AUTO directly and close within two gate delays,
+       ahead of the logic's asynchronous reset. A window of under a nanosecond
+       remains, in which a latch may take the new code whole or keep the old one.
+     - tuner_keep bench (AUTO falling in a search); no case times an edge inside
+       the window
+   * - R3
+     - A TUNE edge while the logic's supply is still coming up is lost, and DONE
+       stays high from the last search while a new request waits.
+     - serious
+     - A request flip-flop on the always-on supply, clocked by TUNE and cleared by
+       SRCH, AUTO low, PD and RSTN. The logic starts on its level, and DONE is low
+       while it is set.
+     - tuner_keep bench (REQ checks); tuner_logic case tune_at_wake
+   * - R4
+     - The count enable's handshake between the TCLK and comparator domains biases
+       a long count by about +0.27 counts.
+     - minor
+     - Left in: it is 0.1% of a 233-count window, well inside the resolution.
+     - none
+   * - R5
+     - The tuning bench's AC search runs after a transient whose Icarus image can
+       run only once, so every later analysis warns of a co-simulator with no
+       ports.
+     - note
+     - The AC search is run with AUTO low, where the logic's outputs are isolated by
+       the always-on leaf, so the dead co-simulator does not reach the filter.
+     - tuning bench
+   * - R6
+     - Nothing showed that the analog cells are off after a search aborted by PD.
+     - serious
+     - Abort switches SRCH low through the isolation at once.
+     - tuning_abort record (outside CI); powerdown bench after a reset with AUTO
+       high
+   * - R7
+     - The budgets left out a running TCLK between searches, the leaf's own
+       leakage and the logic's power while searching.
+     - serious
+     - TCLK reaches the logic only from a request to the end of a search. The leaf's
+       leakage and the logic's power on transistors are measured.
+     - tuner_keep bench, powerdown bench, logic_power record (outside CI)
+   * - R8
+     - CMP floats while the comparator is off and can hold the injection cell's
+       steering gates at mid-rail.
+     - serious
+     - The comparator's output stage is a NOR with SRCHB that holds CMP low while
+       SRCH is low.
+     - oscillation bench (idle power before the loop closes); tuner_load bench
