@@ -96,6 +96,10 @@ if abs(load_cm_full_mv) lt 60 and abs(load_cm_bare_mv) lt 60
 end
 set load_worst = -1e9
 
+* CMP OF THE IDLE COMPARATOR
+let idle_cmp_mv = 1e3*v(cmpfull)
+echo "idle_cmp_mv = $&idle_cmp_mv"
+
 * NODE CAPACITANCE, ONE PAIR AT A TIME
 * V1 of biquads 1 and 3 sits in a resonator tuned near 15 MHz, where the gyrator's
 * inductance cancels the capacitance in Im(Y). The capacitance is therefore taken from

@@ -452,4 +452,4 @@ say where a case is a record outside CI.
      - serious
      - The comparator's output stage is a NOR with SRCHB that holds CMP low while
        SRCH is low.
-     - oscillation bench (idle power before the loop closes); tuner_load bench
+     - tuner_load bench (idle_cmp row, at most 50 mV at five corners in CI)
