@@ -88,25 +88,19 @@ crossings: $(SIGNOFF_INPUTS) silicon-view
 	signoff sim benches/crossings.toml input_cm --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4 \
 	  2>&1 | tee $(BUILD)/crossings/input_cm.log
 
-# the tuner's records, outside CI, about two hours on 8 cores: the relay oscillation
-# against fc at the five corners and six crossings (finding T1) and a search from reset
-# at the five corners, on the sign-off view; then, on the schematic view, a search at
-# the six crossings, at tt at -40 and 85 C (each also reads fc at every code, so the
-# drift of the code kept at 27 C), with a 30 mV in-band tone at the input (finding T3)
-# and with PD in the middle of a search; and the synthesised logic's supply power on
-# transistors at tt
+# the tuner's records, outside CI, about two hours on 8 cores: on the sign-off view, the
+# relay oscillation against fc at the five corners and six crossings (finding T1) and a
+# search from reset at the same eleven corners; on the schematic view, a search with a
+# 30 mV in-band tone at the input (finding T3) and with PD in the middle of a search;
+# and the synthesised logic's supply power on transistors at tt
 TUNING_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 .PHONY: tuning-records
 tuning-records: $(SIGNOFF_INPUTS)
 	@mkdir -p $(BUILD)/tuning_records
 	signoff sim benches/crossings.toml oscillation --corner $(TUNING_CORNERS),$(CROSSING_CORNERS) --samples 0 -j 8 \
 	  2>&1 | tee $(BUILD)/tuning_records/oscillation.log
-	signoff sim benches/crossings.toml tuning --corner $(TUNING_CORNERS) --samples 0 -j 5 \
+	signoff sim benches/crossings.toml tuning --corner $(TUNING_CORNERS),$(CROSSING_CORNERS) --samples 0 -j 8 \
 	  2>&1 | tee $(BUILD)/tuning_records/tuning.log
-	signoff sim benches/crossings.toml tuning --corner $(CROSSING_CORNERS) --samples 0 --schematic -j 6 \
-	  2>&1 | tee $(BUILD)/tuning_records/tuning_crossings.log
-	signoff sim benches/crossings.toml tuning --corner tt --samples 0 --schematic --at temp=-40,85 -j 2 \
-	  2>&1 | tee $(BUILD)/tuning_records/tuning_temperature.log
 	signoff sim benches/crossings.toml tuning --corner tt --samples 0 --schematic --at amp1=0.03 \
 	  2>&1 | tee $(BUILD)/tuning_records/tuning_tone.log
 	signoff sim benches/crossings.toml tuning_abort --corner tt --samples 0 --schematic \

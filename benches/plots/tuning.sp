@@ -21,9 +21,7 @@ meas tran plot_done_at when v(done)=0.9 rise=1
 meas tran plot_kept find plot_code at=61u
 
 * WAVEFORMS FOR THE PLOT
-* on a 10 ns grid, which keeps the envelope of the oscillation and a file of 6,200 rows
 let plot_done_us = 1e6*plot_done_at
-linearize 10n
 set wr_singlescale
 set wr_vecnames
 wrdata tuning.dat v(tune) v(xdut.srch) v(done) plot_code plot_diff

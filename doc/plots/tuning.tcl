@@ -1,8 +1,6 @@
 source [file join [file dirname [info script]] plotting.tcl]
 
-# The search runs on the schematic view, since on the sign-off view it takes about 40
-# minutes.
-set run [plotting::simulate benches/plots.toml plot_tuning tt --schematic]
+set run [plotting::simulate benches/plots.toml plot_tuning tt]
 set footer [plotting::stamp [dict get $run command]]
 
 set done [plotting::figure $run tt plot_done_us]

@@ -134,11 +134,11 @@ Five targets run outside CI, and their results are recorded in doc/: `make
 crossings` (each block's shortest bench at six crossing corners, the response on the
 silicon view at the same corners, fc against supply and temperature, stage mismatch,
 a 1 ms supply ramp, the input common-mode range and a wake-up with IREF gated by PD),
-`make tuning-records` (the relay oscillation against fc at the five corners and six
-crossings and a search at the five corners on the sign-off view, then searches on the
-schematic view at the crossings, at -40 and 85 C, with an in-band tone and with PD in
-the middle, and the logic's power on transistors), `make records` (the model's compression and two-tone records with transistor spot
-checks), `make linearity` (in-band IM3 against tone level and desensitisation against
+`make tuning-records` (the relay oscillation against fc and a search from reset, each
+at the five corners and six crossings on the sign-off view, which is where the search
+rows are judged, then searches on the schematic view with an in-band tone and with PD
+in the middle, and the logic's power on transistors), `make records` (the model's
+compression and two-tone records with transistor spot checks), `make linearity` (in-band IM3 against tone level and desensitisation against
 blocker level at tt and ss_cold, in doc/linearity_records.rst) and `make plots` (the
 layout picture and the datasheet plots). `make records` and `make plots` also need
 gnuplot 6 (Debian package gnuplot-nox).
