@@ -22,6 +22,7 @@ xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q
 
 * SEARCH
 * The transient comes first because the logic's Icarus image runs once a session.
+* The AC search after it runs with the logic's outputs held low in its place.
 .control
 save i(vdd) done fail q0 q1 q2 q3 outp outn
 tran 1n $&tstop 0 2n
@@ -49,6 +50,7 @@ echo "search_power_mw = $&tuning_power"
 
 * vectors vanish with the next analysis, so the kept code goes on in a variable
 set trim_watch = "$&tuning_kept"
+alterparam tuner_cosim = 0
 alterparam auto = 0
 alterparam trst = -1
 alterparam tclk_on = 0

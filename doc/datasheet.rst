@@ -348,8 +348,8 @@ From ``signoff sim signoff/ashen.toml response --corner tt --samples 0`` with
 holds only at the supply and temperature where it was made. Near 1.8 V and 27 C fc
 moves by about 1.4% for 10 mV and 0.3% a kelvin, so at 85 C a code trimmed at
 27 C is 13% low and at -40 C 22% high, beyond the 10% of the specification. The code must be searched
-again after a supply or temperature change, and a later release adds that search on
-chip.
+again after a supply or temperature change, which the automatic tuner does on chip
+(Automatic tuning).
 
 Mismatch moves fc as well. Over 20 fixed-seed samples at tt on the array before its
 resize, fc at code 5 ranged from 14.49 to 15.54 MHz untrimmed, and the three stages'
@@ -691,5 +691,12 @@ Limits of this release
   plan kept for stage mismatch, and stage 3 peaks 0.9 to 2.0% above stages 1 and 2
   at tt and the slow corners, since the MIM dummies of stages 1 and 2 follow the MIM
   corner and the 0.5 pF bench load does not.
-* The trim is not automatic, and a code holds only at its own supply and
-  temperature. A later release adds the search on chip against the reference clock.
+* A code holds only at its own supply and temperature, so the radio must run a search
+  after a change (Automatic tuning).
+* The automatic tuner's search rows are met at the five corners on the sign-off view
+  but run outside CI, because a search takes 25 to 40 minutes of one core a corner.
+* The idle tuner's input switches add 135 to 159% to the capacitance at the G1 gates
+  of biquad 1 against our own figure of 2%. The response rows hold with them.
+* Search power at the fast corners is 0.38 mW against a stretch figure of 0.3 mW.
+* On the schematic view at tt the search keeps code 6 against the AC search's 5 on
+  that view, while the sign-off view keeps 5. The cause is not traced.
