@@ -1266,6 +1266,15 @@ Design failures
     several kOhm, which would more than double the source's noise. One attempt (the
     switch as built) is recorded, and the row stays open in signoff/pending.
 
+39. **The AC search hung after a search.** The tuning deck ran its AC search after the
+    transient with the co-simulation in place, so every reset of the trim loop brought
+    up a dead copy of the Icarus image, and ngspice hung in a futex wait after one to
+    four codes in three of the first seven runs (tt on both views, ss_cold), with the
+    transient's figures already printed. Fix: ``tuner_cosim`` set to 0 before the AC
+    search swaps the co-simulation for held outputs (a ``.if`` in the logic's view).
+    In those runs fc at the kept code is read from the oscillation bench's AC search
+    at the same corner.
+
 Three attempts at 0 to +1 dB a biquad
 -------------------------------------
 
