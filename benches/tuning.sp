@@ -21,8 +21,9 @@ xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q
 .csparam idle_begin={ttune - 600n}
 
 * SEARCH
-* The transient comes first because the logic's Icarus image runs once a session.
-* The AC search after it runs with the logic's outputs held low in its place.
+* The logic's Icarus image runs once a session, and a reset brings up a dead copy that
+* can hang ngspice, so the AC search at the same corner runs in a deck of its own,
+* written and run by benches/tuning_ac.tcl after this one.
 .control
 save i(vdd) done fail q0 q1 q2 q3 outp outn
 tran 1n $&tstop 0 2n
@@ -47,26 +48,6 @@ echo "kept_code = $&tuning_kept"
 echo "fail_flag = $&tuning_flag"
 echo "tune_time_us = $&tuning_time"
 echo "search_power_mw = $&tuning_power"
-
-* vectors vanish with the next analysis, so the kept code goes on in a variable
-set trim_watch = "$&tuning_kept"
-alterparam tuner_cosim = 0
-alterparam auto = 0
-alterparam trst = -1
-alterparam tclk_on = 0
-.endc
-
-* AC SEARCH WITH AUTO LOW
-.include include/trim.spi
-
-* TUNED FIGURES
-.control
-let tuning_fc_mhz = $trim_watch_fc/1e6
-let tuning_error = 100*abs(tuning_fc_mhz/15 - 1)
-let tuning_step = $trim_watch - $trim_code
-echo "tuned_fc_mhz = $&tuning_fc_mhz"
-echo "tuned_fc_error_pct = $&tuning_error"
-echo "tuned_code_step = $&tuning_step"
 .endc
 
 .end

@@ -1269,10 +1269,14 @@ Design failures
 39. **The AC search hung after a search.** The tuning deck ran its AC search after the
     transient with the co-simulation in place, so every reset of the trim loop brought
     up a dead copy of the Icarus image, and ngspice hung in a futex wait after one to
-    four codes in three of the first seven runs (tt on both views, ss_cold), with the
-    transient's figures already printed. Fix: ``tuner_cosim`` set to 0 before the AC
-    search swaps the co-simulation for held outputs (a ``.if`` in the logic's view).
-    In those runs fc at the kept code is read from the oscillation bench's AC search
+    four codes in three runs (tt on both views, ss_cold), with the transient's figures
+    already printed. The warnings of the dead copies also void a run in signoff. A
+    ``.if`` that swaps the co-simulation out on ``alterparam`` works in a small deck
+    but leaves the kit's parameters undefined in the full one. Fix: the deck ends after
+    the transient, and benches/tuning_ac.tcl, run by signoff after it, runs the same
+    circuit with the logic held in reset through the AC search in an ngspice of its
+    own. In the runs before the fix, fc at the kept code is read from the AC search
+    of the same run where it got that far, and otherwise from the oscillation bench's
     at the same corner.
 
 Three attempts at 0 to +1 dB a biquad

@@ -1,14 +1,7 @@
 * ashen_tuner run by Icarus through d_cosim
 * The image is built by make tuner-cosim. VDDL is not modelled: the outputs swing 0 to
 * {vdd} whatever the logic's supply, and the always-on leaf isolates them in power-down.
-.param tuner_cosim=1
 .subckt ashen_tuner CLK RSTN PD AUTO TUNE OSC CODE0 CODE1 CODE2 CODE3 BUSY STORE WRITE FAIL VDDL VSS
-
-* The Icarus image runs once a session, and every later reset brings up a dead copy that
-* can hang ngspice. A deck that analyses again after its transient sets tuner_cosim to 0
-* first, which holds the outputs low in its place; with AUTO low the always-on leaf
-* ignores them.
-.if (tuner_cosim == 1)
 
 * INPUT BRIDGES
 ain [CLK RSTN PD AUTO TUNE OSC] [dclk drstn dpd dauto dtune dosc] tuner_in
@@ -25,16 +18,5 @@ alogic [dclk drstn dpd dauto dtune dosc] [dcode3 dcode2 dcode1 dcode0 dbusy dsto
 aout [dcode0 dcode1 dcode2 dcode3 dbusy dstore dwrite dfail]
 + [CODE0 CODE1 CODE2 CODE3 BUSY STORE WRITE FAIL] tuner_out
 .model tuner_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
-
-.else
-rcode0 CODE0 VSS 1k
-rcode1 CODE1 VSS 1k
-rcode2 CODE2 VSS 1k
-rcode3 CODE3 VSS 1k
-rbusy BUSY VSS 1k
-rstore STORE VSS 1k
-rwrite WRITE VSS 1k
-rfail FAIL VSS 1k
-.endif
 
 .ends ashen_tuner
