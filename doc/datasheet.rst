@@ -356,6 +356,120 @@ resize, fc at code 5 ranged from 14.49 to 15.54 MHz untrimmed, and the three sta
 w0 differed by 1.39% at worst (``make crossings`` on commit 0cd912d). The trim is made on the whole filter, so it takes out the
 common part.
 
+Automatic tuning
+----------------
+
+With AUTO high the macro finds its own code. A rising edge on TUNE sets a request
+flip-flop on the always-on supply, TCLK reaches the logic, and the search starts.
+During a search the input switches open G1 of biquad 1 from INP and INN and tie its
+gates to VCM, the comparator on OUTP and OUTN drives the injection cell, and the
+filter oscillates a little below its centre frequency. The logic counts the
+oscillation against TCLK, sets the four bits on a trial register from 4 us counts,
+then counts the result and its neighbour across the target over 16 us each and keeps
+the nearer. The kept code goes into four latches on the always-on supply, DONE rises
+and the input closes again. The arrays take the trial register only while a search
+runs, so an aborted search leaves the last kept code in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - What the pins do
+   * - reset
+     - RSTN low clears the kept code to 0, DONE and FAIL
+   * - request
+     - TUNE rising while AUTO is high, PD low and RSTN high; DONE falls
+   * - search
+     - about 56 us at 32 MHz; Q0 to Q3 show the trial codes, the input is open and
+       the output carries the oscillation (25 to 30 mVpp differential)
+   * - done
+     - DONE rises, Q0 to Q3 hold the kept code, FAIL is high if the oscillation was
+       missing or the target lies beyond the codes by more than 8%
+   * - abort
+     - PD, AUTO low or RSTN low end a search at once without TCLK; the kept code
+       stays, and the filter is back on its input
+
+A search must not overlap a wake-up or a signal that matters, because the filter's
+output is the oscillation for its whole length. TUNE held high asks for one search
+only.
+
+.. figure:: ashen_tuning.png
+
+   A search from reset at tt on the sign-off view, from ``signoff sim
+   benches/plots.toml plot_tuning --corner tt``. Commit in the plot's footer.
+
+The search rows are our own and run outside CI, because one search on transistors
+takes 25 to 40 minutes of one core a corner. They come from ``signoff sim
+benches/crossings.toml tuning`` at the five corners on the sign-off view (the logic
+in d_cosim with Icarus), each followed by the AC search of the filter with AUTO low at
+the same corner, on the circuits of commit dace7cc and the logic of commit acece93.
+In the first runs the AC search after the search hung or was voided by the
+co-simulation's warnings (design failure 39), so fc at tt is read from the
+oscillation bench's AC search at the same corner and at ss_cold from the codes that
+its own AC search reached. ss_hot ends at code 0 and so skips the neighbour's count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kept code
+     - AC search's code
+     - fc at the kept code (MHz)
+     - Error (%)
+     - Search time (us)
+     - Search power (mW)
+   * - tt
+     - 5
+     - 5
+     - 14.52
+     - 3.2
+     - 55.78
+     - 0.250
+   * - ss_cold
+     - 1
+     - 1
+     - 14.50
+     - 3.3
+     - 56.16
+     - 0.156
+   * - ss_hot
+     - 0
+     - 0
+     - 14.52
+     - 3.2
+     - 39.22
+     - 0.161
+@@FFCOLD@@
+   * - ff_hot
+     - 7
+     - 7
+     - 15.28
+     - 1.9
+     - 55.75
+     - 0.384
+
+The limits are 10% for the error, one code for the step (aim 0) and 60 us for the
+search. Search power is the analog cells and the always-on leaf, against a stretch
+figure of 0.3 mW. The synthesised logic on transistors adds 0.039 mW at tt during a
+trial count (``signoff sim benches/crossings.toml logic_power --corner tt``, RTL of
+commit c66e346), so a
+search at tt draws about 0.29 mW more than the idle filter. The fast corners draw
+0.38 mW, above the stretch figure.
+
+Between searches fc drifts with supply and temperature at a fixed code, about 1.4%
+for 10 mV and 0.3% a kelvin near 1.8 V and 27 C. At tt the search at 27 C keeps code
+5, which reads 17.61 MHz at -40 C and 12.60 MHz at 85 C (Response and trim), so the
+radio should search again after a change of about 30 K or 70 mV.
+
+In power-down the logic's supply is cut by a header and TCLK is blocked at the pin.
+At ff_hot, with the whole tuner on transistors and TCLK toggling at 32 MHz through
+the last 10 us, the macro draws 0.251 uA, of which TCLK adds 7 nA (``signoff sim
+signoff/ashen.toml powerdown --corner ff_hot`` on the circuits of commit dace7cc). With AUTO low and TCLK quiet, the tuner draws no
+current and the macro is the specified filter. The idle tuner adds 0.5% to the
+capacitance of V1 of biquad 1 and 0.06% to the outputs, but its input switches
+more than double the capacitance at the G1 gates of biquad 1 (135 to 159%), against
+the 2% that we set for ourselves (Limits of this release).
+
 Wake-up
 -------
 
