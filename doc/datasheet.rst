@@ -395,8 +395,10 @@ only.
 
 .. figure:: ashen_tuning.png
 
-   A search from reset at tt on the sign-off view, from ``signoff sim
-   benches/plots.toml plot_tuning --corner tt``. Commit in the plot's footer.
+   A search from reset at tt on the schematic view, from ``signoff sim
+   benches/plots.toml plot_tuning --corner tt --schematic`` (commit in the plot's
+   footer). On that view the search keeps code 6, one above the AC search's code
+   (Limits of this release).
 
 The search rows are our own and run outside CI, because one search on transistors
 takes 25 to 40 minutes of one core a corner. They come from ``signoff sim

@@ -1,6 +1,9 @@
 source [file join [file dirname [info script]] plotting.tcl]
 
-set run [plotting::simulate benches/plots.toml plot_tuning tt]
+# The search runs on the schematic view, since on the sign-off view it takes more than
+# an hour.
+
+set run [plotting::simulate benches/plots.toml plot_tuning tt --schematic]
 set footer [plotting::stamp [dict get $run command]]
 
 set done [plotting::figure $run tt plot_done_us]
@@ -17,7 +20,7 @@ if {[llength $rows] < 1000} {
 }
 
 plotting::render doc/ashen_tuning.png $footer "[plotting::datablock tuning $rows]
-set multiplot layout 3,1 title \"ASHEN search from reset, tt, TCLK 32 MHz, kept code $kept\" margins 0.13,0.97,0.13,0.92 spacing 0,0.025
+set multiplot layout 3,1 title \"ASHEN search from reset, tt, schematic view, TCLK 32 MHz, kept code $kept\" margins 0.13,0.97,0.13,0.92 spacing 0,0.025
 set xrange \[0:62\]
 set xtics 5 format \"\"
 set grid xtics ytics linecolor rgb \"#dddddd\"
