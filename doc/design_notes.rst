@@ -1045,6 +1045,234 @@ best code. It is 498.2 um wide and 167.2 um high, 0.083 mm2
 (ashen_biquad.area_um2 = 83277 in the same run), against 80096 before the array was
 resized and the row redrawn.
 
+Automatic tuning
+----------------
+
+The tuner closes the filter into a relay oscillator during a search. The input
+switches open G1 of biquad 1 from the pins and tie its gates to VCM, the comparator
+squares the output, and the injection cell steers one more transconductor unit
+between VCM + dV and VCM - dV into V1 of biquad 1. The logic counts the comparator's
+edges against TCLK and keeps the code whose long count is nearest the target.
+
+Relay oscillation against fc
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The oscillation runs below fc, because the comparator's delay and each biquad's zero
+add phase that the filter must take out below its centre. The oscillation bench
+measures fc by the AC search at the best code, closes the loop at that code and
+times 20 periods on the sign-off view. The five corners are from ``signoff sim`` of
+the bench on the circuits of commit dace7cc, and the six crossings from ``signoff
+sim benches/crossings.toml oscillation`` on the same circuits. The comparator delay
+is the mean over 40 edges from the zero crossing of the output to CMP at half the
+supply. Search power is the supply power added while the loop runs (analog cells
+only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - fc (MHz)
+     - Oscillation (MHz)
+     - Offset (%)
+     - Comparator delay (ns)
+     - Output (mVpp)
+     - Search power (mW)
+   * - tt
+     - 5
+     - 14.519
+     - 14.094
+     - -2.93
+     - 1.10
+     - 27.6
+     - 0.248
+   * - ss_cold
+     - 1
+     - 14.452
+     - 14.042
+     - -2.84
+     - 1.44
+     - 26.1
+     - 0.155
+   * - ss_hot
+     - 0
+     - 14.536
+     - 14.041
+     - -3.41
+     - 1.61
+     - 25.8
+     - 0.160
+   * - ff_cold
+     - 15
+     - 14.808
+     - 14.491
+     - -2.14
+     - 0.70
+     - 29.9
+     - 0.388
+   * - ff_hot
+     - 7
+     - 15.304
+     - 14.860
+     - -2.90
+     - 0.84
+     - 27.4
+     - 0.381
+   * - ss, 1.98 V, -40 C
+     - 8
+     - 14.934
+     - 14.541
+     - -2.63
+     - 1.12
+     - 30.4
+     - 0.307
+   * - ff, 1.62 V, 85 C
+     - 3
+     - 14.323
+     - 13.931
+     - -2.73
+     - 1.08
+     - 24.6
+     - 0.211
+   * - tt, 1.62 V
+     - 2
+     - 14.516
+     - 14.095
+     - -2.90
+     - 1.27
+     - 25.9
+     - 0.178
+   * - tt, 1.98 V
+     - 7
+     - 15.264
+     - 14.850
+     - -2.71
+     - 0.99
+     - 29.3
+     - 0.332
+   * - ss, low passives, 1.62 V, -40 C
+     - 2
+     - 14.874
+     - 14.548
+     - -2.19
+     - 1.23
+     - 25.8
+     - 0.192
+   * - ff, high passives, 1.98 V, 85 C
+     - 5
+     - 14.716
+     - 14.274
+     - -3.00
+     - 1.03
+     - 27.2
+     - 0.310
+
+The mean offset of the five corners is -2.84%, and the logic's target takes it out:
+TARGET_QUARTERS = 933 is 15 MHz less 2.84% counted over the 16 us long window, in
+quarter counts. Every corner and crossing lies within -0.57 and +0.70 points of that
+mean, inside the +-1.5% that the plan allows. The delay alone does not explain the
+spread: ff_cold has the shortest delay and the smallest offset, but ss_cold has a
+longer delay than tt with a smaller offset, because the biquads' zeros and Q move
+with the corner as well.
+
+dV sets the injected current and with it the amplitude. At ss_cold, where the loop
+cells distort most, halving dV (the ladder's taps from L = 1.5 to 0.75 um, on a scratch
+copy of commit dace7cc) took the output from 26.1 to 18.5 mVpp and moved the
+oscillation from 14.0421 to 14.0420 MHz, under 0.01%, so w0 moves far less than
+0.5% with amplitude there (``signoff sim benches/crossings.toml oscillation --corner
+ss_cold`` on both).
+
+Searches
+~~~~~~~~
+
+A search from reset on the sign-off view, with the logic in d_cosim, at the five
+corners (``signoff sim benches/crossings.toml tuning``, circuits of commit dace7cc,
+logic of commit acece93). The AC search's code and fc come from the same run where
+it finished, and otherwise from the oscillation bench's AC search at the same corner
+(failure 39).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kept code
+     - AC search's code
+     - fc at the kept code (MHz)
+     - Error (%)
+     - Search time (us)
+     - FAIL
+     - Search power (mW)
+   * - tt
+     - 5
+     - 5
+     - 14.519
+     - 3.21
+     - 55.78
+     - 0
+     - 0.250
+   * - ss_cold
+     - 1
+     - 1
+     - 14.504
+     - 3.31
+     - 56.16
+     - 0
+     - 0.156
+   * - ss_hot
+     - 0
+     - 0
+     - 14.522
+     - 3.19
+     - 39.22
+     - 0
+     - 0.161
+@@FFCOLD_NOTES@@
+   * - ff_hot
+     - 7
+     - 7
+     - 15.278
+     - 1.85
+     - 55.75
+     - 0
+     - 0.384
+
+@@CROSSING_TEXT@@
+
+On the schematic view at tt the search keeps code 6 (13.84 MHz on that view, 7.7%)
+where the AC search picks 5, in a plain search and with the tone below, while the
+sign-off view keeps 5. From the oscillation bench's figures on the schematic view
+(14.58 MHz at code 5 against a target of 14.57 MHz) the search should keep 5 there
+too. We have not traced the difference.
+
+Records
+~~~~~~~
+
+* **Drift between searches.** At tt a search at 27 C keeps code 5. That code reads
+  17.61 MHz at -40 C and 12.60 MHz at 85 C on the sign-off view (Response and trim in
+  the datasheet), 17% high and 16% low, so a search is needed after a change of
+  about 30 K. Searches at -40 and 85 C were started on the schematic view and
+  stopped to free the machine for the runs above, so they are not recorded.
+* **In-band tone during a search (finding T3).** With 30 mV peak differential at 15 MHz
+  on the input from the 1 kOhm sources, on the schematic view at tt, the search kept
+  code 6 in 55.72 us, the same code as without the tone on that view
+  (``signoff sim benches/crossings.toml tuning --corner tt --schematic --at
+  amp1=0.03``, logic of commit acece93; its AC search hung and was stopped, failure
+  39). The input switches hold the tone off G1.
+@@ABORT_TEXT@@
+* **The logic on transistors.** The synthesised logic (337 cells of
+  sky130_fd_sc_hd) draws 32 uW with TCLK running before a request and 39 uW during
+  a trial count at tt (``signoff sim benches/crossings.toml logic_power --corner tt``,
+  RTL of commit c66e346). In the product TCLK reaches it only from a request to the
+  end of the search.
+* **Power-down.** At ff_hot the macro with the whole tuner on transistors draws
+  0.251 uA with TCLK toggling at 32 MHz over the last 10 us of power-down, 7 nA
+  more than just before it (failure 33).
+* **Load of the idle tuner.** The tuner_load bench in CI compares each node's
+  capacitance with a copy of the core without the tuner's cells. The comparator adds
+  0.05% to the outputs and the injection unit 0.45% to V1 of biquad 1, but the input
+  switches add 135 to 159% at the G1 gates of biquad 1 (failure 38).
+
+
 Design failures
 ---------------
 
