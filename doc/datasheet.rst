@@ -441,7 +441,6 @@ its own AC search reached. ss_hot ends at code 0 and so skips the neighbour's co
      - 3.2
      - 39.22
      - 0.161
-@@FFCOLD@@
    * - ff_hot
      - 7
      - 7
@@ -450,8 +449,9 @@ its own AC search reached. ss_hot ends at code 0 and so skips the neighbour's co
      - 55.75
      - 0.384
 
-The limits are 10% for the error, one code for the step (aim 0) and 60 us for the
-search. Search power is the analog cells and the always-on leaf, against a stretch
+The search at ff_cold on the sign-off view ran past its time limit with the machine
+shared by other runs, twice, and is not recorded (@@FFCOLD_SCH@@). The limits are 10% for the error, one code for the
+step (aim 0) and 60 us for the search. Search power is the analog cells and the always-on leaf, against a stretch
 figure of 0.3 mW. The synthesised logic on transistors adds 0.039 mW at tt during a
 trial count (``signoff sim benches/crossings.toml logic_power --corner tt``, RTL of
 commit c66e346), so a
@@ -809,8 +809,10 @@ Limits of this release
   corner and the 0.5 pF bench load does not.
 * A code holds only at its own supply and temperature, so the radio must run a search
   after a change (Automatic tuning).
-* The automatic tuner's search rows are met at the five corners on the sign-off view
-  but run outside CI, because a search takes 25 to 40 minutes of one core a corner.
+* The automatic tuner's search rows run outside CI, because a search takes 25 to 40
+  minutes of one core a corner. On the sign-off view they are met at tt, ss_cold,
+  ss_hot and ff_hot and at three of the six crossings. The searches at ff_cold and at
+  the other three crossings ran past their time limits and are not recorded.
 * The idle tuner's input switches add 135 to 159% to the capacitance at the G1 gates
   of biquad 1 against our own figure of 2%. The response rows hold with them.
 * Search power at the fast corners is 0.38 mW against a stretch figure of 0.3 mW.

@@ -1226,7 +1226,6 @@ it finished, and otherwise from the oscillation bench's AC search at the same co
      - 39.22
      - 0
      - 0.161
-@@FFCOLD_NOTES@@
    * - ff_hot
      - 7
      - 7
@@ -1236,7 +1235,51 @@ it finished, and otherwise from the oscillation bench's AC search at the same co
      - 0
      - 0.384
 
-@@CROSSING_TEXT@@
+The search at ff_cold, where the oscillation runs fastest during the trial counts, ran
+past the 90-minute limit with the machine shared by other runs; a second run with the
+AC search of failure 39's fix was stopped after 37 minutes of one core to leave the
+machine to CI, so ff_cold is not recorded on the sign-off view (@@FFCOLD_SCH@@).
+
+At the crossings (``signoff sim benches/crossings.toml tuning`` on the sign-off view, on
+commit 11bf254, whose circuits and logic are those above) three searches ended within
+the 90 minutes that the run allowed, with the machine shared by eight other runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kept code
+     - AC search's code
+     - fc at the kept code (MHz)
+     - Error (%)
+     - Search time (us)
+     - Search power (mW)
+   * - ff, 1.62 V, 85 C
+     - 3
+     - 3
+     - 14.323
+     - 4.52
+     - 56.00
+     - 0.213
+   * - tt, 1.62 V
+     - 2
+     - 2
+     - 14.517
+     - 3.22
+     - 56.00
+     - 0.180
+   * - ff, high passives, 1.98 V, 85 C
+     - 5
+     - 5
+     - 14.717
+     - 1.89
+     - 55.81
+     - 0.313
+
+The AC search's code and fc come from the oscillation bench at the same corner, since
+these runs predate the fix of failure 39. The searches at ss, 1.98 V, -40 C, at ss
+with low passives and at tt, 1.98 V ran past the limit before the search ended and
+are not recorded.
 
 On the schematic view at tt the search keeps code 6 (13.84 MHz on that view, 7.7%)
 where the AC search picks 5, in a plain search and with the tone below, while the
@@ -1258,7 +1301,13 @@ Records
   (``signoff sim benches/crossings.toml tuning --corner tt --schematic --at
   amp1=0.03``, logic of commit acece93; its AC search hung and was stopped, failure
   39). The input switches hold the tone off G1.
-@@ABORT_TEXT@@
+* **PD during a search (finding T4, review finding R6).** A search from reset on the
+  schematic view at tt, with PD high from 20 to 22 us, when the arrays held trial code
+  4. 100 ns into PD the arrays held the kept code (0 from reset) with SRCH low, DONE
+  and FAIL low, and the supply drew 0.171 uA over the second microsecond of PD. No
+  search started again on release, and a TUNE edge at 26 us started one, with the
+  first trial code 8 at 29 us (``signoff sim benches/crossings.toml tuning_abort
+  --corner tt --schematic`` on commit 41f354d).
 * **The logic on transistors.** The synthesised logic (337 cells of
   sky130_fd_sc_hd) draws 32 uW with TCLK running before a request and 39 uW during
   a trial count at tt (``signoff sim benches/crossings.toml logic_power --corner tt``,

@@ -111,6 +111,17 @@ about 4 uA a branch, two 50 mVpp in-band tones make third-order products of
 range cannot cover 15 MHz with 3% to spare at both ends while its first step stays
 under 16%; the best code is within 3.4% of 15 MHz at every corner on both views.
 
+The automatic tuner was added after that run. Its own rows are met where they run.
+In CI, signoff/ashen_tuning.toml holds the idle comparator's output low (idle_cmp) but
+misses the tuner's load: the input switches add 135 to 159% to the capacitance at the
+G1 gates of biquad 1 against our figure of 2%, which stays open in signoff/pending.
+The logic's testbench (tuner_logic, 28 cases, none failing) and the always-on leaf run
+in signoff/ashen.toml. A search from reset on the sign-off view (`make
+tuning-records`, outside CI, since one search takes 25 to 40 minutes of one core)
+keeps the AC search's code at tt, ss_cold, ss_hot and ff_hot and at three of the six
+crossings, within 1.9 to 4.6% of 15 MHz and in at most 56.2 us. The searches at
+ff_cold and at three crossings ran past their time limits and are not recorded. signoff/pending says plainly that these rows are not run in CI.
+
 ## Use
 
 On a fresh machine, from the checkout:
