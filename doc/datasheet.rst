@@ -393,12 +393,9 @@ A search must not overlap a wake-up or a signal that matters, because the filter
 output is the oscillation for its whole length. TUNE held high asks for one search
 only.
 
-.. figure:: ashen_tuning.png
-
-   A search from reset at tt on the schematic view, from ``signoff sim
-   benches/plots.toml plot_tuning --corner tt --schematic`` (commit in the plot's
-   footer). On that view the search keeps code 6, one above the AC search's code
-   (Limits of this release).
+A timing plot of a search (``make plots``, doc/plots/tuning.tcl) was not made for this
+release: its run on the sign-off view ran past its hour, and the run on the schematic
+view was stopped to leave the machine to CI.
 
 The search rows are our own and run outside CI, because one search on transistors
 takes 25 to 40 minutes of one core a corner. They come from ``signoff sim
@@ -450,7 +447,7 @@ its own AC search reached. ss_hot ends at code 0 and so skips the neighbour's co
      - 0.384
 
 The search at ff_cold on the sign-off view ran past its time limit with the machine
-shared by other runs, twice, and is not recorded (@@FFCOLD_SCH@@). The limits are 10% for the error, one code for the
+shared by other runs, twice, and is not recorded. The limits are 10% for the error, one code for the
 step (aim 0) and 60 us for the search. Search power is the analog cells and the always-on leaf, against a stretch
 figure of 0.3 mW. The synthesised logic on transistors adds 0.039 mW at tt during a
 trial count (``signoff sim benches/crossings.toml logic_power --corner tt``, RTL of

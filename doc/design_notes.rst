@@ -1238,7 +1238,7 @@ it finished, and otherwise from the oscillation bench's AC search at the same co
 The search at ff_cold, where the oscillation runs fastest during the trial counts, ran
 past the 90-minute limit with the machine shared by other runs; a second run with the
 AC search of failure 39's fix was stopped after 37 minutes of one core to leave the
-machine to CI, so ff_cold is not recorded on the sign-off view (@@FFCOLD_SCH@@).
+machine to CI, so ff_cold is not recorded on the sign-off view.
 
 At the crossings (``signoff sim benches/crossings.toml tuning`` on the sign-off view, on
 commit 11bf254, whose circuits and logic are those above) three searches ended within
