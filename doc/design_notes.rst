@@ -1556,6 +1556,15 @@ Design failures
     of the same run where it got that far, and otherwise from the oscillation bench's
     at the same corner.
 
+40. **The wake-up runs outlived their limit in CI.** With the always-on leaf, the
+    tuner's cells and the logic's reset view in the macro, the three wake-up runs at
+    85 C (1 ms of power-down) took more than the 30 minutes that signoff allows a run
+    by default, and were stopped, in the CI run on commit 01aa888, which also passed
+    30 minutes in all. The power-down run at ff_cold, with the synthesised logic on
+    transistors, ended just inside it. Fix: an hour for the power-down and wake-up
+    runs (commit bde0890). A CI run with that fix was not made in this session, so
+    CI's time and the wake-up row with the tuner in place are not shown.
+
 Three attempts at 0 to +1 dB a biquad
 -------------------------------------
 
