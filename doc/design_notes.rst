@@ -1565,6 +1565,13 @@ Design failures
     runs (commit bde0890). A CI run with that fix was not made in this session, so
     CI's time and the wake-up row with the tuner in place are not shown.
 
+41. **The noise bench gave no value at tt and ss_cold.** In the CI run on commit
+    01aa888 the input-referred noise total failed the bench's range check at tt and
+    ss_cold, while ss_hot read 218.9 uV rms and the fast corners 113.2 and 187.1, as
+    before the tuner. The trim, the operating-point check and the drive were good in
+    both runs. The tuner's input switches (nfet_03v3_nvt) are the new devices in the
+    noise path. Fix: none yet; the cause is not traced and the row is open.
+
 Three attempts at 0 to +1 dB a biquad
 -------------------------------------
 
