@@ -813,5 +813,9 @@ Limits of this release
 * The idle tuner's input switches add 135 to 159% to the capacitance at the G1 gates
   of biquad 1 against our own figure of 2%. The response rows hold with them.
 * Search power at the fast corners is 0.38 mW against a stretch figure of 0.3 mW.
+* With the tuner in place, the noise bench gave no value at tt and ss_cold and the
+  wake-up runs outlived their time limit in the last CI run (commit 01aa888), so the
+  Performance table above, from commit 9c322d7, is not yet confirmed for this
+  release.
 * On the schematic view at tt the search keeps code 6 against the AC search's 5 on
   that view, while the sign-off view keeps 5. The cause is not traced.

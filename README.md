@@ -120,7 +120,11 @@ in signoff/ashen.toml. A search from reset on the sign-off view (`make
 tuning-records`, outside CI, since one search takes 25 to 40 minutes of one core)
 keeps the AC search's code at tt, ss_cold, ss_hot and ff_hot and at three of the six
 crossings, within 1.9 to 4.6% of 15 MHz and in at most 56.2 us. The searches at
-ff_cold and at three crossings ran past their time limits and are not recorded. signoff/pending says plainly that these rows are not run in CI.
+ff_cold and at three crossings ran past their time limits and are not recorded. In
+the last CI run (commit 01aa888, fresh clone) the noise bench gave no value at tt and
+ss_cold and the three wake-up runs outlived signoff's 30-minute limit, so that run
+was not green and took more than 30 minutes. The wake-up runs have an hour since,
+not yet run in CI, and both items stand in signoff/pending. signoff/pending says plainly that these rows are not run in CI.
 
 ## Use
 
