@@ -1569,8 +1569,11 @@ Design failures
     01aa888 the input-referred noise total failed the bench's range check at tt and
     ss_cold, while ss_hot read 218.9 uV rms and the fast corners 113.2 and 187.1, as
     before the tuner. The trim, the operating-point check and the drive were good in
-    both runs. The tuner's input switches (nfet_03v3_nvt) are the new devices in the
-    noise path. Fix: none yet; the cause is not traced and the row is open.
+    both runs, and the integrated input and output noise read NaN. A scratch copy of
+    the tt run with the input switches as nfet_01v8_lvt still read NaN, so the
+    switches' model is not the cause; the idle tuner's devices that sit at zero
+    current (the injection unit with its tail off, the comparator) are the next
+    suspects. Fix: none yet, and the row is open.
 
 Three attempts at 0 to +1 dB a biquad
 -------------------------------------
