@@ -1575,6 +1575,14 @@ Design failures
     current (the injection unit with its tail off, the comparator) are the next
     suspects. Fix: none yet, and the row is open.
 
+42. **More of the last CI run failed with the tuner in.** In the CI run on commit
+    01aa888 the model's gain agreement read 0.738 dB at ss_cold against 0.5 dB
+    (0.270 dB before the tuner; the model has no input stage, and the input switches
+    went in ahead of G1), and the one-biquad bench of signoff/ashen_biquad.toml was
+    refused because it includes the fixture, whose loads on the macro's DONE, FAIL
+    and Q pins sit on nodes that a bench without the macro leaves unconnected. Fix:
+    none yet; both rows are open in signoff/pending.
+
 Three attempts at 0 to +1 dB a biquad
 -------------------------------------
 
