@@ -123,7 +123,7 @@ crossings, within 1.9 to 4.6% of 15 MHz and in at most 56.2 us. The searches at
 ff_cold and at three crossings ran past their time limits and are not recorded. In
 the last CI run (commit 01aa888, fresh clone) the noise bench gave no value at tt and
 ss_cold and the three wake-up runs outlived signoff's 30-minute limit, so that run
-was not green and took more than 30 minutes. The wake-up runs have an hour since,
+was not green and took 58 minutes (ashen_silicon passed, ashen_tuning ended OPEN on the tuner's load). The wake-up runs have an hour since,
 not yet run in CI, and both items stand in signoff/pending. signoff/pending says plainly that these rows are not run in CI.
 
 ## Use
