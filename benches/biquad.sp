@@ -3,7 +3,8 @@ ASHEN single biquad at its own best code
 .param amp1=0 f1=1meg td1=0 amp2=0 f2=15meg
 .param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
 .param code=5
-.include include/fixture.spi
+* The filter alone: the macro's tuner pins and their loads are not in this bench.
+.include include/drive.spi
 xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen_single
 
 * ONE BIQUAD WITH ITS BIAS
@@ -24,6 +25,9 @@ xbq INP INN OUTP OUTN vp vpark pdi pdbi D0 D1 D2 D3 VDD VSS ashen_biquad
 .control
 * 23 units of two branches
 set opcheck_branches = 46
+.endc
+.control
+set trim_bisect = 1
 .endc
 .include include/trim.spi
 .include include/opcheck.spi

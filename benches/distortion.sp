@@ -9,6 +9,9 @@ xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q
 .include ../spice/ashen.spice
 .include include/tuner_reset.spi
 
+.control
+set trim_bisect = 1
+.endc
 .include include/trim.spi
 .include include/opcheck.spi
 .include include/distortion.spi

@@ -192,7 +192,7 @@ proc biquad_deck {name amplitude frequency body} {
 .param amp1=%AMPLITUDE% f1=%FREQUENCY% td1=0 amp2=0 f2=15meg
 .param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
 .param code=%CODE%
-.include %INCLUDE%/fixture.spi
+.include %INCLUDE%/drive.spi
 xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen_single
 
 * ONE BIQUAD WITH ITS BIAS

@@ -5,24 +5,27 @@ V {}
 S {}
 E {}
 T {SERIES SWITCHES} -300 -340 0 0 0.3 0.3 {}
-T {nfet_03v3_nvt, 8 x 10/0.5 a side: the native threshold leaves 0.6 V of drive on a
-1 V signal at 1.62 V, so the side stays under 100 Ohm at every corner where a
-thin-oxide gate of the same capacitance would not (about 750 Ohm a device at ss_hot)} -300 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 0 0 0 {name=MS1 L=0.5 W=10 nf=1 mult=8
+T {nfet_01v8_lvt, 3/0.15 a side. At VCM and 1.62 V the body effect leaves little
+drive: about 5 kOhm at ss_hot, which adds under 2% to the filter's input noise, and
+about 12 kOhm at ss_cold, a pole near 100 MHz with the G1 gates. It adds 3 to 5% to
+the pins. A 1 um switch meets 2% of load but reads 14 to 37 kOhm at ss, costing 10%
+of noise and 2 dB of gain. Not native: with SRCHB low and the pins at VSS a native
+switch would still conduct} -300 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MS1 L=0.15 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_03v3_nvt spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=SRCHB}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=GP}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=INP}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 T {closed while SRCH is low} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 0 0 0 {name=MS2 L=0.5 W=10 nf=1 mult=8
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MS2 L=0.15 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_03v3_nvt spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l5 lab=SRCHB}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l6 lab=GN}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=INN}

@@ -25,7 +25,9 @@ let stage_id_ua = 1e6*@m.xdut.xcore.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[id]
 echo "stage_vp = $&stage_vp"
 echo "stage_unit_gm_us = $&stage_gm_us"
 echo "stage_branch_ua = $&stage_id_ua"
-ac dec 2000 1meg 100meg
+* Every stage peaks between 9 and 25 MHz at the trimmed code, with its -3 dB edges
+* inside 5 to 50 MHz.
+ac dec 400 5meg 50meg
 let stage1 = db((v(xdut.xcore.m1p) - v(xdut.xcore.m1n))/(v(inp) - v(inn)))
 let stage2 = db((v(xdut.xcore.m2p) - v(xdut.xcore.m2n))/(v(xdut.xcore.m1p) - v(xdut.xcore.m1n)))
 let stage3 = db((v(outp) - v(outn))/(v(xdut.xcore.m2p) - v(xdut.xcore.m2n)))

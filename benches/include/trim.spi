@@ -2,6 +2,10 @@
 * Steps the code 0 to 15, measures fc from each AC run and leaves the circuit at the
 * code whose fc is nearest 15 MHz. Sets trim_ok, trim_code, trim_fc_mhz,
 * trim_centre_db (gain at fc), trim_gain_1mhz_db and trim_gain_15mhz_db.
+* A deck that needs only the best code sets trim_bisect to 1 in a .control block ahead
+* of this file. fc falls at every step of the code, so the best code is one of the two
+* either side of 15 MHz, and halving the range visits both in four or five AC runs
+* instead of sixteen. Only the visited codes print trim_fc_codeN.
 .control
 save outp outn
 set trim_ok = 1
@@ -14,7 +18,18 @@ if $?trim_watch eq 0
 end
 set trim_watch_fc = 0
 
-foreach trim_step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+if $?trim_bisect eq 0
+  set trim_bisect = 0
+end
+set trim_lo = -1
+set trim_hi = 16
+set trim_step = 0
+set trim_more = 1
+while $trim_more eq 1
+  if $trim_bisect eq 1
+    let trim_next = floor(($trim_lo + $trim_hi)/2)
+    set trim_step = "$&trim_next"
+  end
   alterparam code = $trim_step
   reset
 
@@ -67,6 +82,25 @@ foreach trim_step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set trim_centre_db = "$&trim_mhz"
     set trim_gain_1mhz_db = "$&trim_g1"
     set trim_gain_15mhz_db = "$&trim_g15"
+  end
+
+  * NEXT CODE
+  * A failed run counts as below 15 MHz, and trim_ok is already 0.
+  if trim_valid and trim_fc ge 15e6
+    set trim_lo = $trim_step
+  else
+    set trim_hi = $trim_step
+  end
+  if $trim_bisect eq 1
+    let trim_gap = $trim_hi - $trim_lo
+  else
+    let trim_gap = 16 - $trim_step
+    let trim_next = $trim_step + 1
+    set trim_step = "$&trim_next"
+  end
+  set trim_more = 0
+  if trim_gap gt 1
+    set trim_more = 1
   end
 end
 

@@ -16,6 +16,15 @@ bg2 vss v2 i = {gmc}*v(out,vss)/(1 + {standin_step}*(v(d0)+2*v(d1)+4*v(d2)+8*v(d
 
 .subckt ashen vdd vss inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q0 q1 q2 q3 params: standin_incubic=0
 xcore vdd vss inp inn outp outn iref pd d0 d1 d2 d3 standin_core standin_incubic={standin_incubic}
+
+* TUNER OUTPUTS, LOW
+* The fixture loads these pins, which float without a driver.
+rdone done vss 1meg
+rfail fail vss 1meg
+rq0 q0 vss 1meg
+rq1 q1 vss 1meg
+rq2 q2 vss 1meg
+rq3 q3 vss 1meg
 .ends
 
 * The filter sits one level down, at the macro's probe path xdut.xcore.
