@@ -23,8 +23,29 @@ set window_start = 0.6u
 set window_stop = 1.6u
 set window_tmax = 0.5n
 set window_freqs = ( 27e6 39e6 15e6 )
+set window_sources = 1
 .endc
 .include window.spi
+
+* DRIVE AT THE SOURCE
+* Each blocker is read at the driver, ahead of the 1 kOhm resistors, against the 200 mVpp
+* that defines the figure. The nominal is written here rather than taken from amp1 and
+* amp2, so a deck that drives other levels fails the drive rows.
+.control
+let blockers_nominal_mvpp = 200
+let blockers_drive_low_mvpp = 2e3*window_src[0]
+let blockers_drive_high_mvpp = 2e3*window_src[1]
+echo "blockers_drive_low_mvpp = $&blockers_drive_low_mvpp"
+echo "blockers_drive_high_mvpp = $&blockers_drive_high_mvpp"
+let blockers_drive_low_ratio = 0
+let blockers_drive_high_ratio = 0
+if $window_ok eq 1
+  let blockers_drive_low_ratio = blockers_drive_low_mvpp/blockers_nominal_mvpp
+  let blockers_drive_high_ratio = blockers_drive_high_mvpp/blockers_nominal_mvpp
+end
+echo "blockers_drive_low_ratio = $&blockers_drive_low_ratio"
+echo "blockers_drive_high_ratio = $&blockers_drive_high_ratio"
+.endc
 
 * FIGURES
 * Both blockers at the output must agree with the AC gain within 3 dB, and 15 MHz must

@@ -22,6 +22,7 @@ set window_start = 1u
 set window_stop = 2u
 set window_tmax = 0.5n
 set window_freqs = ( 15e6 1e6 )
+set window_sources = 1
 .endc
 .include window.spi
 .control
@@ -32,6 +33,27 @@ let desense_blocker_in = window_in[1]
 set desense_blocked_out = "$&desense_blocked_out"
 set desense_blocked_in = "$&desense_blocked_in"
 set desense_blocker_in = "$&desense_blocker_in"
+.endc
+
+* DRIVE AT THE SOURCE
+* Both tones are read at the driver, ahead of the 1 kOhm resistors, against the 20 and
+* 300 mVpp that define the figure. The nominals are written here rather than taken from
+* amp1 and amp2, so a deck that drives other levels fails the drive rows.
+.control
+let desense_wanted_nominal_mvpp = 20
+let desense_blocker_nominal_mvpp = 300
+let desense_wanted_drive_mvpp = 2e3*window_src[0]
+let desense_blocker_drive_mvpp = 2e3*window_src[1]
+echo "desense_wanted_drive_mvpp = $&desense_wanted_drive_mvpp"
+echo "desense_blocker_drive_mvpp = $&desense_blocker_drive_mvpp"
+let desense_wanted_drive_ratio = 0
+let desense_blocker_drive_ratio = 0
+if $window_ok eq 1
+  let desense_wanted_drive_ratio = desense_wanted_drive_mvpp/desense_wanted_nominal_mvpp
+  let desense_blocker_drive_ratio = desense_blocker_drive_mvpp/desense_blocker_nominal_mvpp
+end
+echo "desense_wanted_drive_ratio = $&desense_wanted_drive_ratio"
+echo "desense_blocker_drive_ratio = $&desense_blocker_drive_ratio"
 alterparam amp2 = 0
 reset
 .endc

@@ -22,8 +22,29 @@ set window_start = 0.6u
 set window_stop = 2.6u
 set window_tmax = 0.5n
 set window_freqs = ( 14.5e6 15.5e6 13.5e6 16.5e6 )
+set window_sources = 1
 .endc
 .include window.spi
+
+* DRIVE AT THE SOURCE
+* Each tone is read at the driver, ahead of the 1 kOhm resistors, against the 50 mVpp that
+* defines the figure. The nominal is written here rather than taken from amp1 and amp2, so
+* a deck that drives other levels fails the drive rows.
+.control
+let intermod_nominal_mvpp = 50
+let intermod_drive_low_mvpp = 2e3*window_src[0]
+let intermod_drive_high_mvpp = 2e3*window_src[1]
+echo "intermod_drive_low_mvpp = $&intermod_drive_low_mvpp"
+echo "intermod_drive_high_mvpp = $&intermod_drive_high_mvpp"
+let intermod_drive_low_ratio = 0
+let intermod_drive_high_ratio = 0
+if $window_ok eq 1
+  let intermod_drive_low_ratio = intermod_drive_low_mvpp/intermod_nominal_mvpp
+  let intermod_drive_high_ratio = intermod_drive_high_mvpp/intermod_nominal_mvpp
+end
+echo "intermod_drive_low_ratio = $&intermod_drive_low_ratio"
+echo "intermod_drive_high_ratio = $&intermod_drive_high_ratio"
+.endc
 
 * FIGURES
 * Each tone at the output must agree with the AC gain within 1 dB and pass 15 MHz at

@@ -1,5 +1,7 @@
 Stand-in blocker pair with tone 2 at 38 MHz in place of 39 MHz
 * expect iip3_oob_dbv -99 -99
+* expect blockers_drive_low_ratio 0.996 1.002
+* expect blockers_drive_high_ratio 0 0.001
 .param vdd=1.8
 .param standin_f0=27.75e6 standin_step=0.17 standin_offset=0 standin_ratio=72 standin_rnoise=1
 .param standin_cm=0 standin_cubic=0 standin_gain=1 standin_badcode=-1

@@ -2,6 +2,10 @@ Stand-in input cubic of -2 per square volt: IIP3 is sqrt(2/3) V, -1.76 dBV
 * expect iip3_oob_dbv -1.86 -1.66
 * expect blockers_product_dbc -36.6 -36.35
 * expect blockers_gain_15mhz_db -0.05 0.05
+* expect blockers_drive_low_mvpp 199.2 200.4
+* expect blockers_drive_high_mvpp 199.2 200.4
+* expect blockers_drive_low_ratio 0.996 1.002
+* expect blockers_drive_high_ratio 0.996 1.002
 .param vdd=1.8
 .param standin_f0=27.75e6 standin_step=0.17 standin_offset=0 standin_ratio=72 standin_rnoise=1
 .param standin_cm=0 standin_cubic=0 standin_gain=1 standin_badcode=-1

@@ -2,6 +2,10 @@ Stand-in input cubic of -2 per square volt: a 150 mV blocker costs 0.607 dB
 * expect desense_db 0.58 0.64
 * expect desense_blocker_mvpp 295 305
 * expect desense_wanted_mvpp 19.6 20.4
+* expect desense_wanted_drive_mvpp 19.92 20.08
+* expect desense_blocker_drive_mvpp 298.8 301.2
+* expect desense_wanted_drive_ratio 0.996 1.004
+* expect desense_blocker_drive_ratio 0.996 1.004
 .param vdd=1.8
 .param standin_f0=27.75e6 standin_step=0.17 standin_offset=0 standin_ratio=72 standin_rnoise=1
 .param standin_cm=0 standin_cubic=0 standin_gain=1 standin_badcode=-1

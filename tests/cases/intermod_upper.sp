@@ -4,6 +4,10 @@ Stand-in input cubic with fc at 15.6 MHz, so the upper product is the larger
 * expect im3_inband_dbc -41.15 -40.75
 * expect intermod_low_dbc -43.2 -42.8
 * expect intermod_high_dbc -41.15 -40.75
+* expect intermod_drive_low_mvpp 49.8 50.2
+* expect intermod_drive_high_mvpp 49.8 50.2
+* expect intermod_drive_low_ratio 0.996 1.004
+* expect intermod_drive_high_ratio 0.996 1.004
 .param vdd=1.8
 .param standin_f0=28.86e6 standin_step=0.17 standin_offset=0 standin_ratio=72 standin_rnoise=1
 .param standin_cm=0 standin_cubic=0 standin_gain=1 standin_badcode=-1

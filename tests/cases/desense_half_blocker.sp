@@ -1,0 +1,20 @@
+Stand-in desensitisation with a 150 mVpp blocker: the loss drops to 0.15 dB and passes, the drive does not
+* expect desense_wanted_drive_mvpp 19.92 20.08
+* expect desense_blocker_drive_mvpp 149.4 150.6
+* expect desense_wanted_drive_ratio 0.996 1.004
+* expect desense_blocker_drive_ratio 0.498 0.502
+* expect desense_db 0.13 0.17
+.param vdd=1.8
+.param standin_f0=27.75e6 standin_step=0.17 standin_offset=0 standin_ratio=72 standin_rnoise=1
+.param standin_cm=0 standin_cubic=0 standin_gain=1 standin_badcode=-1
+.param amp1=0.01 f1=15meg td1=0 amp2=0.075 f2=1meg
+.param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
+.param code=5
+.include ../../benches/include/fixture.spi
+xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q0 q1 q2 q3 ashen standin_incubic=-2
+.include standin.spi
+
+.include ../../benches/include/trim.spi
+.include ../../benches/include/opcheck.spi
+.include ../../benches/include/desense.spi
+.end
