@@ -38,6 +38,19 @@ if {[catch {
     report silicon_bare_extraction [list $problem]
 }
 
+# The pairs' couplings must lie at least 10% apart, so a pair that takes another's term shows.
+set problems {}
+set values [lsort -real [dict values $bare]]
+if {[dict size $bare] != 4} {
+    lappend problems "Magic gave [dict size $bare] bare plate pairs, not 4"
+}
+foreach lower [lrange $values 0 end-1] upper [lrange $values 1 end] {
+    if {$upper < 1.1 * $lower} {
+        lappend problems [format "bare couplings of %.2f and %.2f fF lie within 10%%" [expr {$lower / 1000.0}] [expr {$upper / 1000.0}]]
+    }
+}
+report silicon_pairs_distinct $problems
+
 # The MIM cell's own extraction stands in for Magic's netlist of a drawn cell.
 set view {}
 if {[catch {
@@ -49,53 +62,102 @@ if {[catch {
     report silicon_view_plates [list $problem]
 }
 
-# REMOVED AGAINST MAGIC
-foreach pair {1 2 3 4} {
-    set problems {}
-    set removed ""
-    dict for {nets entry} $view {
-        if {[lsort $nets] eq [lsort [list T$pair B$pair]]} {set removed [dict get $entry removed_af]}
+# The same netlist with every net renamed, in the reverse order of the pairs, as the
+# sign-off netlist carries the schematic's names. The MIM units differ in size, so each
+# net is matched by its device alone.
+set renames {T1 ZT B1 ZB T2 YT B2 YB S2 YS T3 XT B3 XB T4 WT B4 WB}
+set renamed_view {}
+if {[catch {
+    set handle [open [file join $scratch plates_mim.spice]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set renamed {}
+    foreach line $lines {
+        set words {}
+        foreach word [regexp -all -inline {\S+} $line] {
+            lappend words [expr {[dict exists $renames $word] ? [dict get $renames $word] : $word}]
+        }
+        lappend renamed [join $words " "]
     }
-    if {$removed eq ""} {
-        lappend problems "nothing removed between T$pair and B$pair"
-    } elseif {![dict exists $bare $pair]} {
-        lappend problems "Magic gave no capacitance between the bare plates"
-    } else {
-        set magic [dict get $bare $pair]
-        set error [expr {100.0 * ($removed - $magic) / $magic}]
-        if {abs($error) > 5.0} {lappend problems [format "removed %.2f fF, Magic %.2f fF (%+.1f%%)" \
-            [expr {$removed / 1000.0}] [expr {$magic / 1000.0}] $error]}
-    }
-    if {[llength $problems]} {
-        report silicon_plates_$pair $problems
-    } else {
-        report silicon_plates_$pair {} [format "(removed %.2f fF, Magic without the MIM %.2f fF, %+.2f%%)" \
-            [expr {$removed / 1000.0}] [expr {$magic / 1000.0}] $error]
-    }
+    set handle [open [file join $scratch plates_renamed.spice] w]
+    puts $handle [join $renamed \n]
+    close $handle
+    set renamed_view [silicon_view::make [file join $scratch plates_mim.gds] plates_mim \
+        [file join $scratch plates_renamed.spice] [file join $scratch plates_renamed_silicon.spice] \
+        [file join $scratch work_renamed]]
+} problem]} {
+    report silicon_renamed_netlist [list $problem]
 }
 
-# The silicon view must keep everything else of Magic's netlist.
-set problems {}
-if {[file exists [file join $scratch plates_mim_silicon.spice]]} {
-    set before [silicon_view::read_netlist [file join $scratch plates_mim.spice]]
-    set after [silicon_view::read_netlist [file join $scratch plates_mim_silicon.spice]]
-    if {[dict get $before devices] ne [dict get $after devices]} {lappend problems "devices changed"}
-    if {[llength [dict get $before caps]] != [llength [dict get $after caps]]} {lappend problems "capacitors added or lost"}
-    foreach old [dict get $before caps] new [dict get $after caps] {
-        set pair [lsort [lrange $old 2 3]]
-        if {$pair ne [lsort [lrange $new 2 3]]} {lappend problems "capacitor [lindex $old 1] moved"; continue}
-        set plates [regexp {^[TB](\d+) [TB]\1$} $pair]
-        if {!$plates && abs([lindex $old 4] - [lindex $new 4]) > 1e-21} {
-            lappend problems "capacitor [lindex $old 1] between [join $pair] changed"
+# REMOVED AND LEFT AGAINST MAGIC
+# Each pair's removed term must match Magic's coupling of the bare plates within 0.5%,
+# and the silicon view must leave at most 0.5% of the pair's capacitance. Everything
+# else of Magic's netlist must come through unchanged.
+proc check_view {prefix view before_path after_path names} {
+    global bare
+    set problems [dict create rest {}]
+    set notes [dict create]
+    foreach pair {1 2 3 4} {
+        dict set problems $pair {}
+        lassign [dict get $names $pair] top bottom
+        set removed ""
+        dict for {nets entry} $view {
+            if {[lsort $nets] eq [lsort [list $top $bottom]]} {set removed [dict get $entry removed_af]}
         }
-        if {$plates && [lindex $new 4] >= [lindex $old 4]} {
-            lappend problems "capacitor [lindex $old 1] between [join $pair] not reduced"
+        if {$removed eq ""} {
+            dict lappend problems $pair "nothing removed between $top and $bottom"
+        } elseif {![dict exists $bare $pair]} {
+            dict lappend problems $pair "Magic gave no capacitance between the bare plates"
+        } else {
+            set magic [dict get $bare $pair]
+            set error [expr {100.0 * ($removed - $magic) / $magic}]
+            set text [format "removed %.3f fF, Magic without the MIM %.3f fF, %+.2f%%" \
+                [expr {$removed / 1000.0}] [expr {$magic / 1000.0}] $error]
+            if {abs($error) > 0.5} {dict lappend problems $pair $text} else {dict set notes $pair $text}
         }
     }
-} else {
-    lappend problems "no silicon view written"
+
+    if {[file exists $after_path]} {
+        set before [silicon_view::read_netlist $before_path]
+        set after [silicon_view::read_netlist $after_path]
+        if {[dict get $before devices] ne [dict get $after devices]} {dict lappend problems rest "devices changed"}
+        if {[llength [dict get $before caps]] != [llength [dict get $after caps]]} {
+            dict lappend problems rest "capacitors added or lost"
+        }
+        set plate_pairs [dict create]
+        dict for {pair nets} $names {dict set plate_pairs [lsort $nets] $pair}
+        foreach old [dict get $before caps] new [dict get $after caps] {
+            set nets [lsort [lrange $old 2 3]]
+            if {$nets ne [lsort [lrange $new 2 3]]} {
+                dict lappend problems rest "capacitor [lindex $old 1] moved"
+            } elseif {![dict exists $plate_pairs $nets]} {
+                if {abs([lindex $old 4] - [lindex $new 4]) > 1e-21} {
+                    dict lappend problems rest "capacitor [lindex $old 1] between [join $nets] changed"
+                }
+            } elseif {[lindex $new 4] > 0.005 * [lindex $old 4]} {
+                dict lappend problems [dict get $plate_pairs $nets] [format "the silicon view keeps %.3f fF of %.3f fF" \
+                    [expr {[lindex $new 4] * 1e15}] [expr {[lindex $old 4] * 1e15}]]
+            }
+        }
+    } else {
+        foreach key [dict keys $problems] {dict lappend problems $key "no silicon view written"}
+    }
+
+    foreach pair {1 2 3 4} {
+        set detail [expr {[dict exists $notes $pair] ? "([dict get $notes $pair])" : ""}]
+        report ${prefix}_$pair [dict get $problems $pair] $detail
+    }
+    report ${prefix}_rest [dict get $problems rest]
 }
-report silicon_view_rest $problems
+
+set names {}
+foreach pair {1 2 3 4} {dict set names $pair [list T$pair B$pair]}
+check_view silicon_plates $view [file join $scratch plates_mim.spice] [file join $scratch plates_mim_silicon.spice] $names
+
+set names {}
+foreach pair {1 2 3 4} {dict set names $pair [list [dict get $renames T$pair] [dict get $renames B$pair]]}
+check_view silicon_renamed $renamed_view [file join $scratch plates_renamed.spice] \
+    [file join $scratch plates_renamed_silicon.spice] $names
 
 # REFUSED INPUT
 # Each must stop with an error that names the fault, and leave no output behind. Two

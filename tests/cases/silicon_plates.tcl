@@ -17,14 +17,16 @@ proc name {text layer x y} {
 
 # PAIRS
 # name, met3 plate, capm, capm contacts and met4 plates, other met4 (a net of its own)
-# The first is the kit unit of 14.05 um, the second has another net's met4 strip
-# 1.355 um off its edge as the bottom-plate contact of the kit unit sits, the third
-# covers half of its capm with met4, the fourth is a 10 by 20 um unit.
+# The first is the kit unit of 14.05 um. The second is a 16 um unit whose met3 runs on
+# 4 um past its capm under another net's met4 strip, 0.3 um off the top plate's edge, so
+# the strip stops about 3% of the pair's coupling. The third is a 12 um unit with met4
+# over half of its capm, and the fourth an 8 by 20 um unit. Their couplings lie at least
+# 20% apart, so a pair that takes another's term shows.
 set pairs {
     {1 {0 0 14.45 14.45} {0.2 0.2 14.25 14.25} {{0.395 0.395 14.055 14.055}} {}}
-    {2 {30 0 45.91 14.45} {30.2 0.2 44.25 14.25} {{30.395 0.395 44.055 14.055}} {45.41 0.06 45.89 14.39}}
-    {3 {60 0 74.45 14.45} {60.2 0.2 74.25 14.25} {{60.395 0.395 67 14.055}} {}}
-    {4 {90 0 100.4 20.4} {90.2 0.2 100.2 20.2} {{90.4 0.4 100 20}} {}}
+    {2 {30 0 50.2 16.4} {30.2 0.2 46.2 16.2} {{30.395 0.395 46.005 16.005}} {46.305 0.06 46.805 16.34}}
+    {3 {60 0 72.4 12.4} {60.2 0.2 72.2 12.2} {{60.395 0.395 66.5 12.005}} {}}
+    {4 {90 0 98.4 20.4} {90.2 0.2 98.2 20.2} {{90.4 0.4 98 20}} {}}
 }
 
 foreach cell {plates_mim plates_bare} {
