@@ -1,6 +1,7 @@
 Stand-in with 48 kOhm of input noise resistance shaped by a pole at 15 MHz
 * expect noise_drive 1 1
 * expect noise_uv 65.5 66.9
+* 4kTR fp (atan(20/15) - atan(10/15)) over 10 to 20 MHz, with the source's flat 4kT 2k, gives 66.19 uV at 27 C.
 .param vdd=1.8
 .param standin_f0=27.75e6 standin_step=0.17 standin_offset=0 standin_ratio=72 standin_rnoise=48k
 .param standin_cm=0 standin_cubic=0 standin_gain=1 standin_badcode=-1
