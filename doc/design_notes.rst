@@ -1287,6 +1287,48 @@ sign-off view keeps 5. From the oscillation bench's figures on the schematic vie
 (14.58 MHz at code 5 against a target of 14.57 MHz) the search should keep 5 there
 too. We have not traced the difference.
 
+Input switches
+~~~~~~~~~~~~~~
+
+The input switches sit in series with the G1 gates of biquad 1 whenever the tuner is
+idle, so their resistance adds 4kTR a side to the filter's input noise and makes a
+pole with the gates' 124 to 136 fF. At VCM and 1.62 V a thin-oxide switch has about
+0.8 V of gate drive less a threshold raised by the body effect, so it is weakest at
+ss, and its capacitance grows with the width that lowers its resistance. The load
+row (at most 2% on every node the idle tuner touches) and the noise aim (ss_hot
+within 2% of the 218.7 uV rms before the tuner) cannot both be met; the locked noise
+and model rows decide the size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch a side
+     - Load, worst node
+     - Noise, ss_hot (uV rms)
+     - model_gain, ss_cold (dB)
+   * - 8 x 10/0.5 nfet_03v3_nvt
+     - 159% (G1 gates, ss_hot)
+     - 218.9
+     - 0.738, with failure 45 in the fit
+   * - 1/0.15 nfet_01v8_lvt
+     - 1.70% (pins, ff_cold)
+     - 240.4
+     - 2.755
+   * - 3/0.15 nfet_01v8_lvt (built)
+     - 5.26% (pins, ss_hot)
+     - 222.6
+     - 0.338
+
+The first row is the CI run on commit 01aa888. The others are ``signoff sim`` runs of
+tuner_load at five corners, noise at ss_hot and model at ss_cold, on commit 548ac4a
+with the switch changed and the noise bench of failure 43; the 1/0.15 model run still
+had failure 45 in its fit, which accounts for about 0.5 dB of its 2.755 dB, and the
+rest is the switch's pole. The native switch is out because it conducts with its gate
+low when the pins sit at VSS during a search. Each row of the table misses one aim,
+so tuner_load stays open in signoff/pending with these three attempts. At 3/0.15 the
+G1 gates take 2.4 to 3.3% and the pins 3.2 to 5.3%, because the pins see the whole
+switch and the gates behind it.
+
 Records
 ~~~~~~~
 
@@ -1318,8 +1360,9 @@ Records
   more than just before it (failure 33).
 * **Load of the idle tuner.** The tuner_load bench in CI compares each node's
   capacitance with a copy of the core without the tuner's cells. The comparator adds
-  0.05% to the outputs and the injection unit 0.45% to V1 of biquad 1, but the input
-  switches add 135 to 159% at the G1 gates of biquad 1 (failure 38).
+  0.05% to the outputs and the injection unit 0.6 to 0.9% to V1 of biquad 1. The
+  input switches of 3/0.15 add 2.4 to 3.3% at the G1 gates of biquad 1 and 3.2 to
+  5.3% at the pins (Input switches above; failures 38 and 46).
 
 
 Design failures
@@ -1582,6 +1625,55 @@ Design failures
     refused because it includes the fixture, whose loads on the macro's DONE, FAIL
     and Q pins sit on nodes that a bench without the macro leaves unconnected. Fix:
     none yet; both rows are open in signoff/pending.
+
+43. **ngspice's integrated noise is NaN with the idle tuner (fix of failure 41).**
+    ngspice integrates each generator on its own with a power-law fit between
+    neighbouring points and sums the results. With ``noise ... 1`` at tt on commit
+    fa80e20 the totals that read NaN were the drain-current noise of the two idle
+    input switches (then nfet_03v3_nvt at zero current) and the series-resistance
+    noise of four array switches of biquad 2, while inoise_spectrum held 201 good
+    points. Fix: the bench integrates the square of the input-referred spectrum by
+    the trapezoidal rule and checks that it has 201 points over 10 MHz. At tt the
+    figure is 158.0 uV rms on the old switches, as the scratch integral gave. The
+    bench's tests add a spectrum shaped by a known pole (66.19 uV), the same with
+    twice its power (91.82 uV) and a negative noise resistance, whose NaN spectrum
+    gives no figure.
+44. **A quiet TCLK still set breakpoints.** With tclk_on at 0 the fixture's TCLK was
+    a pulse of zero amplitude whose edges every 15.6 ns were breakpoints, and every
+    transient bench of the specified filter took its time step from them. The
+    wake-up runs with 1 ms of power-down passed an hour (failure 40). Fix: a quiet
+    TCLK starts at 1 s, beyond every run, and so does the RSTN edge of a bench that
+    does not reset the logic, which also ends the "non-increasing PWL time points"
+    warning for a negative trst.
+45. **The fixture's tuner loads broke the one-biquad decks (fix of failure 42).**
+    The one-biquad bench and the model bench's biquad fit included the fixture, whose
+    50 fF loads on DONE, FAIL and Q0 to Q3 sat on nodes that no device drives in a
+    deck without the macro. signoff refused the bench, and in the model bench ngspice
+    found a singular matrix, fell back through gmin and source stepping to a
+    transient operating point, and fitted a biquad 0.17 dB too strong at ss_cold
+    (1.356 dB against 1.187 dB). That is most of the 0.738 dB of model_gain in the
+    last CI run. Fix: the filter's drive, reference and load moved to drive.spi,
+    which the fixture includes ahead of the tuner's pins, and the one-biquad decks
+    include drive.spi alone. With the switches of failure 46, model_gain at ss_cold
+    reads 0.338 dB (``signoff sim signoff/ashen.toml model --corner ss_cold`` on
+    commit 06e2540's circuits, before the model bench's three-drive fit). The test
+    stand-in had the same floating pins and now ties them low.
+46. **A near-minimum thin-oxide input switch is tens of kOhm at ss.** The corrected
+    budget took a near-minimum nfet_01v8_lvt at VCM as 1 to 3 kOhm. At 1.62 V the
+    source sits at 0.81 V, and with the body effect a 1/0.15 device reads 37 kOhm at
+    -40 C, 19 kOhm at 27 C and 14 kOhm at 85 C (ss models, operating point at VCM;
+    a body tied to the source would give 7 to 8 kOhm, but that needs an isolated
+    p-well). The on-resistance times the channel's capacitance is fixed for a given
+    drive, so the 2% load and the noise budget cannot both hold at ss. Three switch
+    sizes are recorded in Input switches (Automatic tuning). Fix: 3/0.15, which meets
+    the noise and model rows and leaves the own load row open at 5.3%.
+47. **Every bench repeated the sixteen-code trim search.** Sixteen AC runs of 261
+    points took about 100 s of one core a corner in each bench of the filter, and
+    the response bench added a 4,000-point sweep for the stage figures. Fix: fc falls
+    at every step of the code, so the benches that need only the best code halve the
+    range and visit the two codes either side of 15 MHz in four or five runs, with
+    the same sweep and so the same code and fc. The stage sweep runs 400 points over
+    5 to 50 MHz. The table of all sixteen codes is still written by the plot deck.
 
 Three attempts at 0 to +1 dB a biquad
 -------------------------------------

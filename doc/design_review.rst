@@ -453,3 +453,102 @@ say where a case is a record outside CI.
      - The comparator's output stage is a NOR with SRCHB that holds CMP low while
        SRCH is low.
      - tuner_load bench (idle_cmp row, at most 50 mV at five corners in CI)
+
+Review of milestones 4 and 5
+----------------------------
+
+Two fresh reviewers read the design at commit fa80e20 (the tuner's leaves, the top
+level, the logic, the tuning, oscillation, load, noise and wake-up benches, the
+silicon-view script and its test, the linearity benches and the model's loop
+cubic) and ran cases outside the project. Findings U1 to U4 and U9 to U13 are
+mended in milestone 6 and listed here. U5 to U8 and U14 (the comparator's offset,
+the search's time step, the search power and bias, the clock load on CMP, the
+always-on leaf's row, the logic's reset test and flow) belong to milestone 7 and
+stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Locked rows that had been met (noise, wakeup, model_gain, the one-biquad
+       row) were listed in signoff/pending, so CI ended green on SIGNOFF OPEN.
+     - serious
+     - Each row mended (U2, U3, U4, U13 and design notes failure 45). signoff/pending
+       lists no locked row.
+     - CI run, every locked row met with a value at every corner
+   * - U2
+     - The noise total is NaN at tt and ss_cold while the spectrum holds no NaN:
+       ngspice's per-generator power-law integral overflows for generators near
+       zero.
+     - serious
+     - The bench integrates the square of inoise_spectrum by the trapezoidal rule
+       and checks its points and span (design notes failure 43).
+     - noise bench at five corners; tests noise_shaped, noise_shaped_double and
+       noise_garbled in tests/run.tcl
+   * - U3
+     - The input switches load G1 of biquad 1 by 135 to 159% and move model_gain
+       to 0.738 dB; a native switch conducts with its gate low when the pins sit at
+       VSS.
+     - serious
+     - 3/0.15 nfet_01v8_lvt a side. The load row and the noise aim cannot both be
+       met by a thin-oxide switch at ss (design notes failure 46 and Input
+       switches), so the size follows the locked rows: noise 222.6 uV rms at ss_hot
+       (+1.8%), model_gain 0.338 dB at ss_cold. tuner_load reads 5.3% and stays open
+       with three attempts. Searches with the pins at the rails are milestone 7's.
+     - noise and model benches at five corners; tuner_load at five corners
+       (signoff/ashen_tuning.toml, open)
+   * - U4
+     - The fixture's quiet TCLK is a zero-amplitude pulse whose edges are
+       breakpoints, so the wake-up runs pass an hour.
+     - serious
+     - A quiet TCLK and an unused RSTN edge start at 1 s (design notes failure 44).
+       The power-down, wake-up and start-up benches were timed and trimmed with
+       signoff's default run limit.
+     - wakeup, powerdown and startup at their corners in CI; time table in the
+       design notes (Run time of the sign-off)
+   * - U9
+     - The linearity benches do not check their drive, so half the tone level
+       passes the IM3 row and a 150 mVpp blocker passes desense.
+     - minor
+     - Each bench reads every tone at the driver ahead of the 1 kOhm resistors and
+       prints its ratio to the figure's definition, held within 2% by own rows. At
+       ss_cold half the tone level gives -37.66 dBc with drive ratios of 0.4999, and
+       a 150 mVpp blocker 0.66 dB with a ratio of 0.500, both failing.
+     - intermod, desense and blockers at five corners; tests intermod_half_drive,
+       desense_half_blocker, intermod_no_driver and the unequal-drive cases
+   * - U10
+     - The silicon-view test holds the removed capacitance to 5%, which cannot see a
+       missing shield stop, a swapped net or an under-removal of 0.86 fF.
+     - minor
+     - 0.5% of Magic's bare plates a pair and on the remainder, plate pairs at
+       least 20% apart, a met4 strip of another net 0.3 um off a plate, and every
+       check repeated on a netlist with renamed nets. Copies of the script with each
+       of the three faults fail it.
+     - tests/silicon_view.tcl (19 cases)
+   * - U11
+     - The model's loop cubic is fitted from two drives, the larger at about 24%
+       compression at ss_cold, with no residual.
+     - minor
+     - See the model bench's fit in the design notes (Model).
+     - model bench; tests of the fit
+   * - U12
+     - CI takes 83 minutes; every bench repeats the sixteen-code trim search.
+     - serious
+     - The trim search halves the code range where only the best code is needed
+       (design notes failure 47); the slow transients were traced and trimmed.
+     - CI run; time table in the design notes (Run time of the sign-off)
+   * - U13
+     - signoff/ashen_biquad.toml errors because the one-biquad bench includes the
+       fixture's loads on the macro's tuner pins; a negative trst gives a
+       non-increasing PWL.
+     - serious
+     - The filter's drive moved to drive.spi, which the one-biquad decks include
+       alone; the RSTN source has no repeated time (design notes failures 44 and
+       45).
+     - signoff/ashen_biquad.toml
