@@ -47,13 +47,26 @@ foreach name {ashen_biquad.sv ashen.sv ashen_tb.sv} {
 
 # SIMULATION HELPERS
 # ngbehavior must be set before a deck is read, so it goes in the .spiceinit of the run
-# folder, where every simulation starts.
+# folder, where every simulation starts. Every deck also takes KLU, and no plain Newton
+# pass ahead of gmin stepping, which each operating point of the macro needs: both only
+# shorten the runs.
 cd $run_dir
+file delete times.txt
 set handle [open .spiceinit w]
 puts $handle "set num_threads=1"
 puts $handle "set ngbehavior=hsa"
 puts $handle "set ng_nomodcheck"
 close $handle
+
+# Seconds of every simulation, a line each in times.txt of the run folder
+proc timed {step script} {
+    set start [clock milliseconds]
+    set status [catch {uplevel 1 $script} result options]
+    set handle [open times.txt a]
+    puts $handle [format "%-24s %8.1f" $step [expr {([clock milliseconds] - $start)/1000.0}]]
+    close $handle
+    return -options $options $result
+}
 
 proc write_file {path text} {
     set handle [open $path w]
@@ -63,7 +76,7 @@ proc write_file {path text} {
 
 # Runs a deck in the run folder and returns the figures of its log as a dict of lists
 proc run_deck {name} {
-    if {[catch {exec ngspice -b $name.sp >$name.log 2>@1} message]} {
+    if {[catch {timed $name {exec ngspice -b $name.sp >$name.log 2>@1}} message]} {
         fail "ngspice failed on $name.sp ($message), see $name.log"
     }
     set handle [open $name.log]
@@ -113,6 +126,7 @@ proc filter_deck {name title parameters body} {
 
 .include %HEADER%
 .include %NETLIST%
+.options klu noopiter
 %PARAMETERS%
 .param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
 .include %INCLUDE%/fixture.spi
@@ -128,32 +142,34 @@ xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q
 }
 
 # FILTER AT ITS TRIMMED CODE
-# The AC at codes 0 and 15 is written too, for the agreement at the ends of the array.
+# The agreement run also writes the AC at the trimmed code and at both ends of the array.
+# 2.5 to 60 MHz holds the -3 dB band of every code at every corner, and 500 points a
+# decade put the band measure within 0.001% and 0.001 dB of a fine grid.
 set filter_body {.include %INCLUDE%/trim.spi
 .include %INCLUDE%/opcheck.spi
 
 .control
 echo "filter_trim_ok = $trim_ok"
 echo "filter_op_ok = $op_ok"
-save inp inn outp outn
-setplot new
-ac dec 2000 1meg 100meg
-let filter_h = (v(outp) - v(outn))/(v(inp) - v(inn))
-wrdata filter_ac.txt filter_h
 .endc}
 if {$mode eq "agreement"} {
     append filter_body {
 .control
+save inp inn outp outn
+setplot new
+ac dec 500 2.5meg 60meg
+let filter_h = (v(outp) - v(outn))/(v(inp) - v(inn))
+wrdata filter_ac.txt filter_h
 alterparam code = 0
 reset
 setplot new
-ac dec 2000 1meg 100meg
+ac dec 500 2.5meg 60meg
 let filter_h = (v(outp) - v(outn))/(v(inp) - v(inn))
 wrdata filter_ac_code0.txt filter_h
 alterparam code = 15
 reset
 setplot new
-ac dec 2000 1meg 100meg
+ac dec 500 2.5meg 60meg
 let filter_h = (v(outp) - v(outn))/(v(inp) - v(inn))
 wrdata filter_ac_code15.txt filter_h
 .endc}
@@ -179,21 +195,35 @@ if {[catch {fit::fixed_capacitance $fc_code0 $fc_code15} cfix]} {
 # ONE BIQUAD AT THE SAME CODE
 # An AC run gives the linear fit. Then two tones at the biquad's own centre, 40 and
 # 400 mVpp, on from the start, leave the operating point alone. The envelope of one
-# biquad settles in about 0.4 us, and the 0.4 us window holds whole periods of any
-# multiple of 2.5 MHz and its third harmonic. The change of the complex gain between the
-# two drives carries the cubic of the input cell (magnitude) and of the loop cells
-# (mainly phase), which is why the tone sits at the centre, where the phase is steepest.
+# biquad settles in about 0.4 us, and the window that follows holds at least 0.2 us of
+# whole periods of the tone, and so of its third harmonic. A 0.5 ns step moves the gain
+# change between the drives by less than 0.001 dB and 0.01 degrees against 0.25 ns. The
+# change of the complex gain between the two drives carries the cubic of the input cell
+# (magnitude) and of the loop cells (mainly phase), which is why the tone sits at the
+# centre, where the phase is steepest.
 proc biquad_deck {name amplitude frequency body} {
     global env include_dir code
     set template [string map [list %BODY% $body] {ASHEN model bench, one biquad at code %CODE%
 
 .include %HEADER%
 .include %NETLIST%
+.options klu noopiter
 .param amp1=%AMPLITUDE% f1=%FREQUENCY% td1=0 amp2=0 f2=15meg
 .param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
 .param code=%CODE%
 .include %INCLUDE%/fixture.spi
 xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 ashen_single
+
+* The fixture's loads on DONE, FAIL and Q0 to Q3 sit on nodes that one biquad leaves
+* open, so each is tied down. Without a path to ground the operating point has no DC
+* solution, and ngspice's transient fallback left the replica loop 0.2 mV off its DC
+* value (and fails outright with KLU).
+rdone done 0 1meg
+rfail fail 0 1meg
+rq0 q0 0 1meg
+rq1 q1 0 1meg
+rq2 q2 0 1meg
+rq3 q3 0 1meg
 
 * ONE BIQUAD WITH ITS BIAS
 .subckt ashen_single VDD VSS INP INN OUTP OUTN IREF PD D0 D1 D2 D3
@@ -243,14 +273,16 @@ if {[catch {
     fail "biquad fit: $message"
 }
 set drive_hz [expr {2.5e6*max(2, round([dict get $fitted f0_hz]/2.5e6))}]
+set window_stop [expr {0.4e-6 + ceil(0.2e-6*$drive_hz - 1e-9)/$drive_hz}]
 
 # TWO DRIVES
 set drives {small 0.02 large 0.2}
 foreach {drive amplitude} $drives {
-    biquad_deck biquad_$drive $amplitude $drive_hz [string map [list %THIRD% [expr {3*$drive_hz}]] {.control
+    biquad_deck biquad_$drive $amplitude $drive_hz [string map [list %THIRD% [expr {3*$drive_hz}] \
+        %STOP% [format %.6g $window_stop]] {.control
 set window_start = 0.4u
-set window_stop = 0.8u
-set window_tmax = 0.25n
+set window_stop = %STOP%
+set window_tmax = 0.5n
 set window_freqs = ( %FREQUENCY% %THIRD% )
 .endc
 .include %INCLUDE%/window.spi
@@ -311,7 +343,7 @@ proc model_run {name parameters args} {
         fail $message
     }
     file delete $name.txt
-    if {[catch {exec vvp -n model.vvp +params=$name.params +out=$name.txt {*}$args >$name.log 2>@1} message]} {
+    if {[catch {timed $name {exec vvp -n model.vvp +params=$name.params +out=$name.txt {*}$args >$name.log 2>@1}} message]} {
         fail "the model run $name failed ($message), see $name.log"
     }
     set handle [open $name.log]
@@ -345,7 +377,7 @@ proc stage_change {parameters amplitudes point} {
     set result {}
     foreach drive {small large} {
         set table [model_tones cubic_$drive $parameters +stages=1 +f1=$::drive_hz +a1=[dict get $amplitudes $drive] \
-            +tsettle=2e-6 +tmeas=1e-6]
+            +tsettle=0.6e-6 +tmeas=0.4e-6]
         lassign [dict get $table fund1] level phase
         set stage($drive) [list [expr {$level/[dict get $amplitudes $drive]*cos($phase*$fit::pi/180)}] \
             [expr {$level/[dict get $amplitudes $drive]*sin($phase*$fit::pi/180)}]]
@@ -388,15 +420,20 @@ if {$mode eq "agreement"} {
     # FC AND CENTRE GAIN
     # At the trimmed code, then at both ends of the array, each against the filter's AC
     # at the same code. The sweep runs at 1 mV, where the cubics move nothing, so they are
-    # left out to spare the model's iterations.
+    # left out to spare the model's iterations. It spans f0/1.5 to 1.5 f0 of the code,
+    # beyond the -3 dB band of the cascade (0.78 to 1.29 f0 for a Q of 1).
     set small_signal [dict merge $parameters [dict create a3 0 a3_loop 0]]
     foreach {tag table model_code} [list trimmed filter_ac.txt $code code0 filter_ac_code0.txt 0 \
         code15 filter_ac_code15.txt 15] {
-        model_run sweep_$tag $small_signal +mode=sweep +code=$model_code +fstart=1e6 +fstop=100e6 +ppd=200 +amp=1e-3
+        set f0_code [expr {[dict get $parameters f0_hz]*($cfix + $code)/($cfix + $model_code)}]
+        set fstart [format %.6g [expr {$f0_code/1.5}]]
+        set fstop [format %.6g [expr {$f0_code*1.5}]]
+        model_run sweep_$tag $small_signal +mode=sweep +code=$model_code +fstart=$fstart +fstop=$fstop +ppd=200 +amp=1e-3
         if {[catch {
             set model_rows [fit::read_gain_table sweep_$tag.txt]
-            if {[llength $model_rows] < 400} {
-                error "sweep_$tag.txt holds [llength $model_rows] rows, too few for 1 to 100 MHz at 200 a decade"
+            set expected [expr {int(floor(200*log10($fstop/$fstart) + 1e-9)) + 1}]
+            if {[llength $model_rows] != $expected} {
+                error "sweep_$tag.txt holds [llength $model_rows] rows, not $expected for $fstart to $fstop Hz at 200 a decade"
             }
             set model_band [fit::band $model_rows]
             set filter_band [fit::band [fit::gain_db_rows [fit::read_complex_table $table]]]
