@@ -193,14 +193,13 @@ if {[catch {fit::fixed_capacitance $fc_code0 $fc_code15} cfix]} {
 }
 
 # ONE BIQUAD AT THE SAME CODE
-# An AC run gives the linear fit. Then two tones at the biquad's own centre, 40 and
-# 400 mVpp, on from the start, leave the operating point alone. The envelope of one
-# biquad settles in about 0.4 us, and the window that follows holds at least 0.2 us of
-# whole periods of the tone, and so of its third harmonic. A 0.5 ns step moves the gain
-# change between the drives by less than 0.001 dB and 0.01 degrees against 0.25 ns. The
-# change of the complex gain between the two drives carries the cubic of the input cell
-# (magnitude) and of the loop cells (mainly phase), which is why the tone sits at the
-# centre, where the phase is steepest.
+# An AC run gives the linear fit. Then three tones at the biquad's own centre, on from
+# the start, leave the operating point alone. The envelope of one biquad settles in about
+# 0.4 us, and the window that follows holds at least 0.2 us of whole periods of the tone,
+# and so of its third harmonic. A 0.5 ns step moves the gain change between the drives by
+# less than 0.001 dB and 0.01 degrees against 0.25 ns. The change of the complex gain
+# between the drives carries the cubic of the input cell (magnitude) and of the loop cells
+# (mainly phase), which is why the tone sits at the centre, where the phase is steepest.
 proc biquad_deck {name amplitude frequency body} {
     global env include_dir code
     set template [string map [list %BODY% $body] {ASHEN model bench, one biquad at code %CODE%
@@ -275,8 +274,11 @@ if {[catch {
 set drive_hz [expr {2.5e6*max(2, round([dict get $fitted f0_hz]/2.5e6))}]
 set window_stop [expr {0.4e-6 + ceil(0.2e-6*$drive_hz - 1e-9)/$drive_hz}]
 
-# TWO DRIVES
-set drives {small 0.02 large 0.2}
+# THREE DRIVES
+# 40, 80 and 140 mVpp. At ss_cold the gain change per V^2 departs from its value at
+# 100 mVpp by 5% at 140 mVpp, 16% at 200 and 70% at 400 mVpp, where the loop cells
+# compress by about a quarter, so a cubic fitted there reads the in-band products low.
+set drives {small 0.02 middle 0.04 large 0.07}
 foreach {drive amplitude} $drives {
     biquad_deck biquad_$drive $amplitude $drive_hz [string map [list %THIRD% [expr {3*$drive_hz}] \
         %STOP% [format %.6g $window_stop]] {.control
@@ -322,6 +324,7 @@ echo "biquad_third = $&biquad_third"
 }
 set fundamental [number $biquad(large) biquad_window_out biquad_large.sp]
 set third [number $biquad(large) biquad_third biquad_large.sp]
+lassign [fit::gain_change $gain(middle) $gain(small)] middle_change_db middle_change_deg
 lassign [fit::gain_change $gain(large) $gain(small)] change_db change_deg
 
 if {[catch {fit::unit_ratio [file join $root spice ashen_biquad.spice] g4 g1} g4_ratio]} {
@@ -370,28 +373,27 @@ proc model_tones {name parameters args} {
 }
 
 # CUBIC FIT
-# a3 of the input cell and a3_loop of the loop cells are found so that one model stage
-# changes its complex gain between the two drives as the extracted biquad does.
-proc stage_change {parameters amplitudes point} {
+# One model stage runs at the measured drives. It settles in 0.6 us, over 20 time
+# constants of its envelope, and 0.4 us holds whole periods of any multiple of 2.5 MHz.
+proc stage_gains {parameters amplitudes point} {
     set parameters [dict merge $parameters [dict create a3 [lindex $point 0] a3_loop [lindex $point 1]]]
-    set result {}
-    foreach drive {small large} {
-        set table [model_tones cubic_$drive $parameters +stages=1 +f1=$::drive_hz +a1=[dict get $amplitudes $drive] \
+    set gains {}
+    set index 0
+    foreach amplitude $amplitudes {
+        set table [model_tones cubic_[incr index] $parameters +stages=1 +f1=$::drive_hz +a1=$amplitude \
             +tsettle=0.6e-6 +tmeas=0.4e-6]
         lassign [dict get $table fund1] level phase
-        set stage($drive) [list [expr {$level/[dict get $amplitudes $drive]*cos($phase*$fit::pi/180)}] \
-            [expr {$level/[dict get $amplitudes $drive]*sin($phase*$fit::pi/180)}]]
+        lappend gains [list [expr {$level/$amplitude*cos($phase*$fit::pi/180)}] \
+            [expr {$level/$amplitude*sin($phase*$fit::pi/180)}]]
     }
-    return [fit::gain_change $stage(large) $stage(small)]
+    return $gains
 }
-set amplitudes [dict create small $input_peak(small) large $input_peak(large)]
-if {[catch {
-    fit::newton2 [list stage_change $parameters $amplitudes] [list $change_db $change_deg] {0 0} {0.1 0.1} \
-        {0.002 0.02} {5 5}
-} cubic]} {
+set measured [lmap drive {small middle large} {list $input_peak($drive) $gain($drive)}]
+if {[catch {fit::cubic $measured [list stage_gains $parameters]} cubic]} {
     fail "cubic fit: $cubic"
 }
-lassign $cubic a3 a3_loop
+set a3 [dict get $cubic a3]
+set a3_loop [dict get $cubic a3_loop]
 dict set parameters a3 $a3
 dict set parameters a3_loop $a3_loop
 if {[catch {fit::write_parameters params.txt $parameters} message]} {
@@ -410,7 +412,12 @@ figure fit_residual_db [dict get $fitted residual_db] 4
 figure fit_g4_ratio $g4_ratio 4
 figure fit_a3 $a3 4
 figure fit_a3_loop $a3_loop 4
-figure biquad_gain_change_db $change_db 4
+figure fit_cubic_residual_db [dict get $cubic residual_db] 5
+figure fit_cubic_residual_deg [dict get $cubic residual_deg] 4
+figure biquad_square_law_departure_pct [expr {100*[dict get $cubic departure]}] 2
+figure biquad_gain_change_db_middle $middle_change_db 5
+figure biquad_phase_change_deg_middle $middle_change_deg 4
+figure biquad_gain_change_db $change_db 5
 figure biquad_phase_change_deg $change_deg 4
 figure biquad_hd3_dbc [expr {20*log10($third/$fundamental)}] 2
 figure biquad_vcm $vcm 4

@@ -13,6 +13,7 @@ set step 1e-9                  ;# STEP_S of the bench
 set tolerance 1e-3             ;# q and gain
 set f0_tolerance 1e-4          ;# the pre-warp puts the centre exactly, so a missing one shows
 source [file join [file dirname [info script]] report.tcl]
+source [file join $root benches include fit.tcl]
 
 # PARAMETER FILES
 proc read_params {name} {
@@ -413,6 +414,51 @@ proc case_tones_cubic {} {
     return [list $problems [join $notes {, }]]
 }
 
+# The three-drive fit of the model bench, with the model's own first stage as the biquad:
+# drives of 20, 40 and 70 mV peak at known cubics must give back both coefficients, and
+# the square law must hold there.
+proc stage_gains {name amplitudes point} {
+    set params [dict merge [read_params $name] [dict create a3 [lindex $point 0] a3_loop [lindex $point 1]]]
+    set path [file join $::build_dir cubic_stage.params]
+    set handle [open $path w]
+    dict for {key value} $params {
+        puts $handle "$key $value"
+    }
+    close $handle
+    set gains {}
+    foreach amplitude $amplitudes {
+        set out [file join $::build_dir cubic_stage.tones]
+        bench +params=$path +out=$out +mode=tones +stages=1 +f1=1.5e7 +a1=$amplitude +tsettle=0.6e-6 +tmeas=0.4e-6
+        set table [dict create]
+        foreach row [read_table $out 4] {
+            dict set table [lindex $row 0] [lrange $row 2 3]
+        }
+        lassign [dict get $table fund1] level phase
+        lappend gains [list [expr {$level/$amplitude*cos($phase*$::pi/180)}] [expr {$level/$amplitude*sin($phase*$::pi/180)}]]
+    }
+    return $gains
+}
+
+proc case_cubic_fit {} {
+    set params [read_params model_cubic.params]
+    set known [list [dict get $params a3] [dict get $params a3_loop]]
+    set amplitudes {0.02 0.04 0.07}
+    set drives [lmap amplitude $amplitudes gain [stage_gains model_cubic.params $amplitudes $known] {list $amplitude $gain}]
+    set cubic [fit::cubic $drives [list stage_gains model_cubic.params]]
+    set problems {}
+    foreach key {a3 a3_loop} expected $known {
+        if {[relative [dict get $cubic $key] $expected] > 1e-3} {
+            lappend problems [format "%s %.5f, expected %.5f" $key [dict get $cubic $key] $expected]
+        }
+    }
+    if {[dict get $cubic residual_db] > 1e-4 || [dict get $cubic residual_deg] > 1e-3} {
+        lappend problems [format "residual %.2g dB and %.2g deg on the model's own drives" \
+            [dict get $cubic residual_db] [dict get $cubic residual_deg]]
+    }
+    return [list $problems [format "a3 %.5f, a3_loop %.5f, square law within %.2f%%" \
+        [dict get $cubic a3] [dict get $cubic a3_loop] [expr {100*[dict get $cubic departure]}]]]
+}
+
 # held at vcm in power-down, then the same samples as a run from time zero
 proc case_pd {} {
     set params [read_params model_code.params]
@@ -525,6 +571,7 @@ set cases {
     model_tones_linear case_tones_linear
     model_tones_cubic case_tones_cubic
     model_tones_loop case_tones_loop
+    model_cubic_fit case_cubic_fit
     model_pd case_pd
     model_missing_file case_missing_file
     model_missing_key case_missing_key

@@ -6,6 +6,9 @@ namespace eval fit {
     variable q_range {0.3 10}
     variable gain_range {0.1 10}
     variable residual_bound_db 0.1
+
+    # Largest departure of the gain change from the square of the drive
+    variable square_law_bound 0.2
 }
 
 # TABLES
@@ -362,56 +365,186 @@ proc fit::gain_change {large small} {
     return [list [expr {20.0*log10(hypot($lr, $li)/hypot($sr, $si))}] $phase]
 }
 
-# Solves command(x) = target for two unknowns by Newton's method with a forward-difference
-# Jacobian. command takes {x1 x2} and returns {y1 y2}; steps are the differences and
-# tolerances the accepted residuals, a component each. A step is shortened to at most
-# limits, a component each, and halved while command fails at its end (a model that
-# diverges there), up to six times.
-proc fit::newton2 {command target start steps tolerances limits {iterations 12}} {
+# Relative change of a complex gain against a reference, gain/reference - 1, as {re im}
+proc fit::relative_change {gain reference} {
+    lassign $gain gr gi
+    lassign $reference rr ri
+    set norm [expr {double($rr)*$rr + double($ri)*$ri}]
+    if {$norm <= 0 || hypot($gr, $gi) <= 0} {
+        error "relative change needs two non-zero gains"
+    }
+    return [list [expr {($gr*$rr + $gi*$ri)/$norm - 1.0}] [expr {($gi*$rr - $gr*$ri)/$norm}]]
+}
+
+# SQUARE LAW OF THREE DRIVES
+# While a cubic cell compresses little, the biquad's complex gain at a drive of peak X is
+# G0 (1 + c X^2), so the change against the smallest drive X0, G/G(X0) - 1, is
+# c (X^2 - X0^2)/(1 + c X0^2): the same complex slope per V^2 at both larger drives.
+# drives holds three {amplitude {re im}} in any order. The slopes of the two larger drives
+# must agree within square_law_bound of the middle one's, or the drives reach beyond the
+# cubic and the fit stops. Returns the amplitudes in rising order, the two changes and the
+# departure of the slopes.
+proc fit::square_law {drives} {
+    variable square_law_bound
+    if {[llength $drives] != 3} {
+        error "the square law needs three drives, not [llength $drives]"
+    }
+    foreach drive $drives {
+        if {[llength $drive] != 2 || [llength [lindex $drive 1]] != 2} {
+            error "drive '$drive' is not {amplitude {re im}}"
+        }
+        foreach value [concat [lindex $drive 0] [lindex $drive 1]] {
+            if {![fit::is_number $value]} {
+                error "drive '$drive': '$value' is not a number"
+            }
+        }
+        if {[lindex $drive 0] <= 0} {
+            error "drive amplitude [lindex $drive 0] V is not positive"
+        }
+    }
+    set drives [lsort -real -index 0 $drives]
+    set amplitudes [lmap drive $drives {lindex $drive 0}]
+    for {set i 1} {$i < 3} {incr i} {
+        if {[lindex $amplitudes $i] < 1.2*[lindex $amplitudes [expr {$i - 1}]]} {
+            error "drives of $amplitudes V are too close to tell a square law"
+        }
+    }
+
+    lassign $drives reference
+    set changes {}
+    set slopes {}
+    foreach drive [lrange $drives 1 2] {
+        set change [fit::relative_change [lindex $drive 1] [lindex $reference 1]]
+        set span [expr {[lindex $drive 0]**2 - [lindex $reference 0]**2}]
+        lappend changes $change
+        lappend slopes [lmap part $change {expr {$part/$span}}]
+    }
+    lassign $slopes middle large
+    set size [expr {hypot([lindex $middle 0], [lindex $middle 1])}]
+    if {$size <= 0} {
+        error "the gain does not change between drives of $amplitudes V"
+    }
+    set departure [expr {hypot([lindex $large 0] - [lindex $middle 0], [lindex $large 1] - [lindex $middle 1])/$size}]
+    if {$departure > $square_law_bound} {
+        error [format "the gain change departs from the square of the drive by %.1f%% between %.4g and %.4g V peak, more than %.0f%%" \
+            [expr {100*$departure}] [lindex $amplitudes 1] [lindex $amplitudes 2] [expr {100*$square_law_bound}]]
+    }
+    return [dict create amplitudes $amplitudes changes $changes departure $departure]
+}
+
+# LEAST SQUARES IN TWO UNKNOWNS
+# Gauss-Newton with a forward-difference Jacobian. command takes {x1 x2} and returns as
+# many values as target holds, at least two. steps are the differences, limits bound each
+# component of a step, and the fit ends once a step moves each unknown by less than its
+# tolerance. A step is halved while command fails at its end (a model that diverges there)
+# or the sum of squares grows, up to six times. Returns {x y} with y = command(x).
+proc fit::sum_of_squares {values target} {
+    set sum 0.0
+    foreach value $values goal $target {
+        set sum [expr {$sum + ($value - $goal)**2}]
+    }
+    return $sum
+}
+
+proc fit::least_squares2 {command target start steps limits tolerances {iterations 12}} {
+    if {[llength $target] < 2} {
+        error "least squares needs at least two target values"
+    }
     set x $start
     set y [{*}$command $x]
-    for {set pass 0} {$pass <= $iterations} {incr pass} {
-        set residual [lmap value $y goal $target {expr {$value - $goal}}]
-        if {abs([lindex $residual 0]) <= [lindex $tolerances 0] && abs([lindex $residual 1]) <= [lindex $tolerances 1]} {
-            return $x
-        }
-        if {$pass == $iterations} break
-        set jacobian {}
+    if {[llength $y] != [llength $target]} {
+        error "the command returned [llength $y] values for [llength $target] targets"
+    }
+    for {set pass 0} {$pass < $iterations} {incr pass} {
+        set columns {}
         foreach index {0 1} {
             set moved $x
             lset moved $index [expr {[lindex $x $index] + [lindex $steps $index]}]
             set shifted [{*}$command $moved]
-            lappend jacobian [lmap value $shifted base $y {expr {($value - $base)/[lindex $steps $index]}}]
+            lappend columns [lmap value $shifted base $y {expr {($value - $base)/[lindex $steps $index]}}]
         }
-        # jacobian holds columns
-        lassign [lindex $jacobian 0] j11 j21
-        lassign [lindex $jacobian 1] j12 j22
-        set det [expr {$j11*$j22 - $j12*$j21}]
-        if {$det == 0} {
-            error "Newton step with a singular Jacobian at {$x}"
+
+        # normal equations
+        lassign $columns first second
+        set a11 0.0
+        set a12 0.0
+        set a22 0.0
+        set b1 0.0
+        set b2 0.0
+        foreach j1 $first j2 $second value $y goal $target {
+            set r [expr {$value - $goal}]
+            set a11 [expr {$a11 + $j1*$j1}]
+            set a12 [expr {$a12 + $j1*$j2}]
+            set a22 [expr {$a22 + $j2*$j2}]
+            set b1 [expr {$b1 - $j1*$r}]
+            set b2 [expr {$b2 - $j2*$r}]
         }
-        lassign $residual r1 r2
-        set delta [list [expr {-($j22*$r1 - $j12*$r2)/$det}] [expr {-($j11*$r2 - $j21*$r1)/$det}]]
+        set det [expr {$a11*$a22 - $a12*$a12}]
+        if {$det <= 1e-12*$a11*$a22} {
+            error "least squares with a singular Jacobian at {$x}"
+        }
+        set delta [list [expr {($a22*$b1 - $a12*$b2)/$det}] [expr {($a11*$b2 - $a12*$b1)/$det}]]
+        if {abs([lindex $delta 0]) <= [lindex $tolerances 0] && abs([lindex $delta 1]) <= [lindex $tolerances 1]} {
+            set x [lmap value $x change $delta {expr {$value + $change}}]
+            return [list $x [{*}$command $x]]
+        }
+
         set shrink 1.0
         foreach value $delta limit $limits {
             if {abs($value)*$shrink > $limit} {
                 set shrink [expr {$limit/abs($value)}]
             }
         }
+        set before [fit::sum_of_squares $y $target]
         for {set halving 0} {1} {incr halving} {
             set trial [lmap value $x change $delta {expr {$value + $shrink*$change}}]
-            if {![catch {{*}$command $trial} found]} {
+            if {![catch {{*}$command $trial} found] && [fit::sum_of_squares $found $target] <= $before} {
                 break
             }
             if {$halving == 6} {
-                error "no Newton step from {$x} stays where the command runs: $found"
+                error "no step from {$x} lowers the residual where the command runs"
             }
             set shrink [expr {$shrink/2.0}]
         }
         set x $trial
         set y $found
     }
-    error "no solution within $iterations Newton steps, residual {$residual} at {$x}"
+    error "no convergence within $iterations steps, at {$x}"
+}
+
+# CUBICS OF ONE STAGE
+# a3 of the input cell and a3_loop of the loop cells are fitted by least squares so that
+# one model stage changes its complex gain between the three drives as the extracted
+# biquad does. stage_gains is a command that takes the amplitudes and {a3 a3_loop} and
+# returns the stage's complex gain at each amplitude. The residual is the largest miss of
+# the two changes, in magnitude and phase.
+proc fit::stage_changes {stage_gains amplitudes point} {
+    set gains [{*}$stage_gains $amplitudes $point]
+    if {[llength $gains] != 3} {
+        error "the stage gave [llength $gains] gains for three drives"
+    }
+    lassign $gains reference middle large
+    return [concat [fit::relative_change $middle $reference] [fit::relative_change $large $reference]]
+}
+
+proc fit::cubic {drives stage_gains} {
+    set law [fit::square_law $drives]
+    set amplitudes [dict get $law amplitudes]
+    set target [concat {*}[dict get $law changes]]
+    lassign [fit::least_squares2 [list fit::stage_changes $stage_gains $amplitudes] $target {0 0} \
+        {0.1 0.1} {5 5} {0.001 0.001}] point values
+
+    set residual_db 0.0
+    set residual_deg 0.0
+    foreach i {0 2} {
+        set model [list [expr {1.0 + [lindex $values $i]}] [lindex $values [expr {$i + 1}]]]
+        set biquad [list [expr {1.0 + [lindex $target $i]}] [lindex $target [expr {$i + 1}]]]
+        lassign [fit::gain_change $model $biquad] miss_db miss_deg
+        set residual_db [expr {max($residual_db, abs($miss_db))}]
+        set residual_deg [expr {max($residual_deg, abs($miss_deg))}]
+    }
+    return [dict create a3 [lindex $point 0] a3_loop [lindex $point 1] amplitudes $amplitudes \
+        departure [dict get $law departure] residual_db $residual_db residual_deg $residual_deg]
 }
 
 # Transconductor units of two groups in a biquad subcircuit, from the instance names

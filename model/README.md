@@ -120,6 +120,7 @@ and neither build needs a lint waiver.
 | model_tones_linear | a3 = 0 gives hd3 below -120 dBc |
 | model_tones_cubic | hd3, im3_low and im3_high within 0.1 dB of the first-order cubic through the three stages |
 | model_tones_loop | one stage with a loop cubic alone: the fundamental at f0 within 0.05 dB and 0.3 degrees of the cells' describing function, and moved by it by more than 1.5 degrees |
+| model_cubic_fit | the model bench's three-drive fit, with the model's own first stage at 20, 40 and 70 mV peak as the biquad, gives back a3 and a3_loop within 0.1 % |
 | model_pd | outputs at vcm in power-down, and the samples after release equal a run from time zero |
 | model_missing_file, model_missing_key, model_unknown_key, model_garbled_value, model_nonphysical | the run stops with a non-zero status and names the file and the key |
 
