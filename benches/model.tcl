@@ -195,11 +195,13 @@ if {[catch {fit::fixed_capacitance $fc_code0 $fc_code15} cfix]} {
 # ONE BIQUAD AT THE SAME CODE
 # An AC run gives the linear fit. Then three tones at the biquad's own centre, on from
 # the start, leave the operating point alone. The envelope of one biquad settles in about
-# 0.4 us, and the window that follows holds at least 0.2 us of whole periods of the tone,
-# and so of its third harmonic. A 0.5 ns step moves the gain change between the drives by
-# less than 0.001 dB and 0.01 degrees against 0.25 ns. The change of the complex gain
-# between the drives carries the cubic of the input cell (magnitude) and of the loop cells
-# (mainly phase), which is why the tone sits at the centre, where the phase is steepest.
+# 0.4 us. The window that follows must hold whole periods of the tone and its third
+# harmonic in whole steps of the 0.05 ns grid that window.spi samples, so it is 0.2 us
+# for a multiple of 5 MHz and 0.4 us for any other multiple of 2.5 MHz. A 0.5 ns step
+# moves the gain change between the drives by less than 0.001 dB and 0.01 degrees against
+# 0.25 ns. The change of the complex gain between the drives carries the cubic of the
+# input cell (magnitude) and of the loop cells (mainly phase), which is why the tone sits
+# at the centre, where the phase is steepest.
 proc biquad_deck {name amplitude frequency body} {
     global env include_dir code
     set template [string map [list %BODY% $body] {ASHEN model bench, one biquad at code %CODE%
@@ -271,8 +273,9 @@ if {[catch {
 } message]} {
     fail "biquad fit: $message"
 }
-set drive_hz [expr {2.5e6*max(2, round([dict get $fitted f0_hz]/2.5e6))}]
-set window_stop [expr {0.4e-6 + ceil(0.2e-6*$drive_hz - 1e-9)/$drive_hz}]
+set drive_multiple [expr {max(2, round([dict get $fitted f0_hz]/2.5e6))}]
+set drive_hz [expr {2.5e6*$drive_multiple}]
+set window_stop [expr {$drive_multiple % 2 == 0 ? "0.6u" : "0.8u"}]
 
 # THREE DRIVES
 # 40, 80 and 140 mVpp. At ss_cold the gain change per V^2 departs from its value at
@@ -281,7 +284,7 @@ set window_stop [expr {0.4e-6 + ceil(0.2e-6*$drive_hz - 1e-9)/$drive_hz}]
 set drives {small 0.02 middle 0.04 large 0.07}
 foreach {drive amplitude} $drives {
     biquad_deck biquad_$drive $amplitude $drive_hz [string map [list %THIRD% [expr {3*$drive_hz}] \
-        %STOP% [format %.6g $window_stop]] {.control
+        %STOP% $window_stop] {.control
 set window_start = 0.4u
 set window_stop = %STOP%
 set window_tmax = 0.5n

@@ -532,7 +532,7 @@ proc fit::cubic {drives stage_gains} {
     set amplitudes [dict get $law amplitudes]
     set target [concat {*}[dict get $law changes]]
     lassign [fit::least_squares2 [list fit::stage_changes $stage_gains $amplitudes] $target {0 0} \
-        {0.1 0.1} {5 5} {0.001 0.001}] point values
+        {0.1 0.1} {10 10} {0.001 0.001}] point values
 
     set residual_db 0.0
     set residual_deg 0.0
