@@ -712,8 +712,8 @@ a3_loop on every loop cell, integrated by the trapezoidal rule at 1 ns with the 
 pre-warped at w0. Its small-signal response is the lossy bandpass with w0, Q, centre
 gain and the transmission zero. The parameters come from a file per corner and code,
 written by the model bench from the extracted biquad at the filter's trimmed code:
-the linear part from an AC fit, the two cubics from the biquad's complex gain at 40
-and 400 mVpp. At other codes w0 scales by the capacitance ratio, with Q and gain
+the linear part from an AC fit, the two cubics by least squares from the biquad's
+complex gain at 40, 80 and 140 mVpp. At other codes w0 scales by the capacitance ratio, with Q and gain
 held. In power-down the outputs sit at the common mode and the biquads restart from
 rest at release, so the model's wake-up is the filter's envelope alone. It builds
 warning-free in Icarus (``iverilog -g2012``) and Verilator.

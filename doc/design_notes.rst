@@ -405,23 +405,26 @@ The model bench (benches/model.tcl, two command benches of signoff/ashen.toml) f
 it at every corner:
 
 * The filter, with the extracted biquad three times, is trimmed by the shared
-  search, and its AC at the trimmed code is written, with codes 0 and 15 for the
-  agreement run.
+  search. The agreement run then writes its AC at the trimmed code and at codes 0
+  and 15, 500 points a decade from 2.5 to 60 MHz.
 * One extracted biquad with its replica bias and a 0.5 pF load runs at that code.
   Its AC is fitted by Levy's linearised least squares over its own -3 dB band with
-  four reweighted passes, and the fit must stay within 0.1 dB of the table.
+  four reweighted passes, and the fit must stay within 0.1 dB of the table. The
+  fixture's loads on DONE, FAIL and Q are tied to ground in these decks, so that the
+  operating point is the DC solution (failure 44).
 * The same biquad is driven at its own centre (the nearest multiple of 2.5 MHz,
-  15 MHz at every corner) with 40 and 400 mVpp. Between the two drives its complex
-  gain changes by -0.10 dB and -9.1 degrees at tt and by -1.53 dB and -30.1 degrees
-  at ss_cold. a3 and a3_loop are solved by Newton's method, with bounded and
-  backtracked steps, so that one model stage changes by the same magnitude and
-  phase. The input cubic moves the magnitude; the loop cubic moves w0 and so the
-  phase, and through G4 it expands the gain. At tt a3 is -1.83 and a3_loop -2.05 per
-  V^2, at ss_cold -7.48 and -9.19 (CI run on commit 9c322d7). The two coefficients
-  come out close, as they should for one cell.
+  15 MHz at every corner) at 40, 80 and 140 mVpp. While a cubic cell compresses
+  little, the change of the complex gain against the smallest drive grows as the
+  square of the drive. The bench stops without a figure when the change per V^2 at
+  140 mVpp departs from that at 80 mVpp by more than 20%. a3 and a3_loop are then
+  fitted by least squares (Gauss-Newton, with bounded steps that are halved where
+  the model fails or the residual grows) so that one model stage changes by the
+  same complex amounts at both drives, and the largest miss is printed. The input
+  cubic moves the magnitude; the loop cubic moves w0 and so the phase, and through
+  G4 it expands the gain.
 * The agreement run sweeps the model (small signal) at the trimmed code and at
-  codes 0 and 15 and measures fc and centre gain on both tables with the
-  definition of the trim search.
+  codes 0 and 15, from f0/1.5 to 1.5 f0 of each code, and measures fc and centre
+  gain on both tables with the definition of the trim search.
 * The linearity run gives the filter the two tones of the intermod bench and the
   blocker of the desense bench at the trimmed code, through the benches' own
   includes, and gives the model the same tones at the pins, without refitting.
@@ -439,10 +442,124 @@ within 1.15%, but the gain errs by up to 0.77 dB (ff_cold, code 0) and 0.96 dB
 rows are reported only.
 
 
+The three-drive fit and the DC operating point of the one-biquad decks give these
+figures (``signoff sim`` of both benches on commit 7c7cfeb, against the same runs
+on commit 548ac4a before them):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+   * - Square-law departure, 80 to 140 mVpp (%)
+     - not measured
+     - 1.3
+     - not measured
+     - 7.1
+   * - Largest miss of the cubic fit (dB, degrees)
+     - none, two drives
+     - 0.00002, 0.002
+     - none, two drives
+     - 0.0003, 0.007
+   * - a3, a3_loop (1/V^2)
+     - -1.85, -2.08
+     - -1.74, -1.92
+     - -7.13, -8.57
+     - -8.73, -9.36
+   * - Model IM3, filter IM3 (dBc)
+     - -40.61, -41.40
+     - -41.07, -41.40
+     - -24.77, -25.69
+     - -25.27, -25.69
+   * - Model and filter desensitisation (dB)
+     - 0.63, 0.52
+     - 0.59, 0.52
+     - 2.93, 3.12
+     - 3.57, 3.12
+   * - Centre gain, model less filter, trimmed code (dB)
+     - 0.040
+     - 0.182
+     - 0.738
+     - 0.231
+   * - fc error, trimmed code (%)
+     - 0.795
+     - 0.559
+     - 1.078
+     - 1.097
+   * - Centre gain error, codes 0 and 15 (dB)
+     - 0.604, 0.178
+     - 0.461, 0.319
+     - 0.515, 1.216
+     - 0.007, 0.709
+
+The operating point moved the linear fit most: at ss_cold the biquad's Q went from
+1.363 to 1.310 and its gain from 1.356 to 1.187 dB. The centre gain and fc come
+from that fit alone. With the two-drive cubic still in place, the operating point
+brought the model's IM3 at ss_cold from -24.77 to -25.22 dBc and its
+desensitisation from 2.93 to 3.13 dB (linearity run on commit 86deef7). The three
+drives then moved the worst product by 0.05 dB and the desensitisation from 3.13
+to 3.57 dB: the 300 mVpp blocker lies well beyond the cubic region, where the
+fitted cubic compresses more than the cell.
+
+Run time
+~~~~~~~~
+
+Seconds of each step before and after, from the times.txt that the bench writes,
+for the runs of the table above. The machine was shared with other runs, so a step
+varies by up to a third from run to run: the agreement run at ss_cold took 218 s
+on commit c7be2d3, with the same simulations as the 272 s below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Agreement, tt
+     - Agreement, ss_cold
+     - Linearity, tt
+     - Linearity, ss_cold
+   * - Filter: trim search and AC
+     - 202 / 106
+     - 201 / 169
+     - 146 / 88
+     - 137 / 113
+   * - One biquad: AC and drives
+     - 63 / 34
+     - 57 / 41
+     - 61 / 34
+     - 64 / 31
+   * - Cubic fit, model runs
+     - 12 / 9
+     - 25 / 24
+     - 12 / 9
+     - 25 / 16
+   * - Model sweeps
+     - 160 / 23
+     - 202 / 31
+     - not run
+     - not run
+   * - Filter intermod and desense
+     - not run
+     - not run
+     - 503 / 374
+     - 475 / 337
+   * - Whole run
+     - 443 / 178
+     - 492 / 272
+     - 732 / 517
+     - 713 / 511
+
+What is left is the trim search, whose 16 codes each reset the deck and solve the
+operating point by gmin stepping (about 6 s a code at ss_cold), and the transients
+of the shared intermod and desense includes at their 0.5 ns step.
+
 The planted fault of the model rows reverses the tuning word on biquad 2. It moves
 fc_error_pct to 16.5% at tt (code 5 reads as 10) and 10.2% at ff_hot (code 8 reads
 as 1), and leaves ss_hot (code 0) and ff_cold (code 15) alone, since those codes
-read the same reversed (``signoff sim`` on a patched copy, commit c200714).
+read the same reversed (``signoff sim`` on a patched copy, commit c200714). On
+commit 7c7cfeb it reads 16.89% at tt, where the filter trims to code 3.
 
 Linearity and blockers
 ----------------------
@@ -1583,6 +1700,28 @@ Design failures
     and Q pins sit on nodes that a bench without the macro leaves unconnected. Fix:
     none yet; both rows are open in signoff/pending.
 
+43. **The loop cubic was fitted beyond the cubic.** The model's cubics came from
+    one biquad at 40 and 400 mVpp, where the loop cells compress by about a quarter
+    at ss_cold. Against 40 mVpp, the change of the biquad's complex gain per V^2 of
+    drive departs from its value at 100 mVpp by 5% at 140 mVpp, 16% at 200 mVpp and
+    70% at 400 mVpp (the extracted biquad at 40 to 400 mVpp, scratch runs at ss_cold
+    on commit 548ac4a), so no cubic describes the cell there, and the fit had no
+    residual to show it. Fix: three drives at 40, 80 and 140 mVpp, a square-law check
+    that stops the bench beyond 20%, and a least-squares fit with its residual
+    printed (Model).
+
+44. **The one-biquad decks had no DC operating point.** The model bench's decks of
+    one biquad include the fixture, whose loads on DONE, FAIL and Q sit on nodes
+    that nothing else reaches. The operating point failed gmin and source stepping
+    and fell back to ngspice's transient one, which left VR 1.28 mV from VCM at
+    ss_cold against 1.12 mV for the filter's DC solution (0.57 against 0.35 mV at
+    tt), and the biquad fit with it. It was found when KLU refused the fallback
+    outright. Fix: the decks tie those nodes to ground through 1 MOhm, and VR then
+    matches the filter's to the microvolt. The model's centre gain error at the
+    trimmed code went from 0.738 to 0.231 dB at ss_cold and from 0.040 to 0.182 dB
+    at tt (Model). The one-biquad bench of signoff/ashen_biquad.toml includes the
+    same fixture.
+
 Three attempts at 0 to +1 dB a biquad
 -------------------------------------
 
@@ -1640,3 +1779,8 @@ Bench traps met
 * In power-down, i(vdd) with trapezoidal integration alternated by about 57 uA from
   step to step, and the average was right only because evenly spaced steps cancel.
   The powerdown deck integrates with gear.
+* KLU stops on a node that only capacitors reach (singular matrix), and ngspice's
+  transient fallback for the operating point then fails with a time step too small.
+  The sparse solver hides such a node behind that fallback.
+* Device bypass (``.options bypass=1``) moved the filter's in-band IM3 at tt from
+  -41.40 to -51.28 dBc, so no bench uses it.
