@@ -61,7 +61,7 @@ close $handle
 # Seconds of every simulation, a line each in times.txt of the run folder
 proc timed {step script} {
     set start [clock milliseconds]
-    set status [catch {uplevel 1 $script} result options]
+    catch {uplevel 1 $script} result options
     set handle [open times.txt a]
     puts $handle [format "%-24s %8.1f" $step [expr {([clock milliseconds] - $start)/1000.0}]]
     close $handle

@@ -433,11 +433,6 @@ proc fit::square_law {drives} {
 }
 
 # LEAST SQUARES IN TWO UNKNOWNS
-# Gauss-Newton with a forward-difference Jacobian. command takes {x1 x2} and returns as
-# many values as target holds, at least two. steps are the differences, limits bound each
-# component of a step, and the fit ends once a step moves each unknown by less than its
-# tolerance. A step is halved while command fails at its end (a model that diverges there)
-# or the sum of squares grows, up to six times. Returns {x y} with y = command(x).
 proc fit::sum_of_squares {values target} {
     set sum 0.0
     foreach value $values goal $target {
@@ -446,6 +441,11 @@ proc fit::sum_of_squares {values target} {
     return $sum
 }
 
+# Gauss-Newton with a forward-difference Jacobian. command takes {x1 x2} and returns as
+# many values as target holds, at least two. steps are the differences, limits bound each
+# component of a step, and the fit ends once a step moves each unknown by less than its
+# tolerance. A step is halved while command fails at its end (a model that diverges there)
+# or the sum of squares grows, up to six times. Returns {x y} with y = command(x).
 proc fit::least_squares2 {command target start steps limits tolerances {iterations 12}} {
     if {[llength $target] < 2} {
         error "least squares needs at least two target values"
