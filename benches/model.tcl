@@ -47,13 +47,26 @@ foreach name {ashen_biquad.sv ashen.sv ashen_tb.sv} {
 
 # SIMULATION HELPERS
 # ngbehavior must be set before a deck is read, so it goes in the .spiceinit of the run
-# folder, where every simulation starts.
+# folder, where every simulation starts. Every deck also takes KLU, and no plain Newton
+# pass ahead of gmin stepping, which each operating point of the macro needs: both only
+# shorten the runs.
 cd $run_dir
+file delete times.txt
 set handle [open .spiceinit w]
 puts $handle "set num_threads=1"
 puts $handle "set ngbehavior=hsa"
 puts $handle "set ng_nomodcheck"
 close $handle
+
+# Seconds of every simulation, a line each in times.txt of the run folder
+proc timed {step script} {
+    set start [clock milliseconds]
+    catch {uplevel 1 $script} result options
+    set handle [open times.txt a]
+    puts $handle [format "%-24s %8.1f" $step [expr {([clock milliseconds] - $start)/1000.0}]]
+    close $handle
+    return -options $options $result
+}
 
 proc write_file {path text} {
     set handle [open $path w]
@@ -63,7 +76,7 @@ proc write_file {path text} {
 
 # Runs a deck in the run folder and returns the figures of its log as a dict of lists
 proc run_deck {name} {
-    if {[catch {exec ngspice -b $name.sp >$name.log 2>@1} message]} {
+    if {[catch {timed $name {exec ngspice -b $name.sp >$name.log 2>@1}} message]} {
         fail "ngspice failed on $name.sp ($message), see $name.log"
     }
     set handle [open $name.log]
@@ -113,6 +126,7 @@ proc filter_deck {name title parameters body} {
 
 .include %HEADER%
 .include %NETLIST%
+.options klu noopiter
 %PARAMETERS%
 .param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
 .include %INCLUDE%/fixture.spi
@@ -128,32 +142,34 @@ xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q
 }
 
 # FILTER AT ITS TRIMMED CODE
-# The AC at codes 0 and 15 is written too, for the agreement at the ends of the array.
+# The agreement run also writes the AC at the trimmed code and at both ends of the array.
+# 2.5 to 60 MHz holds the -3 dB band of every code at every corner, and 500 points a
+# decade put the band measure within 0.001% and 0.001 dB of a fine grid.
 set filter_body {.include %INCLUDE%/trim.spi
 .include %INCLUDE%/opcheck.spi
 
 .control
 echo "filter_trim_ok = $trim_ok"
 echo "filter_op_ok = $op_ok"
-save inp inn outp outn
-setplot new
-ac dec 2000 1meg 100meg
-let filter_h = (v(outp) - v(outn))/(v(inp) - v(inn))
-wrdata filter_ac.txt filter_h
 .endc}
 if {$mode eq "agreement"} {
     append filter_body {
 .control
+save inp inn outp outn
+setplot new
+ac dec 500 2.5meg 60meg
+let filter_h = (v(outp) - v(outn))/(v(inp) - v(inn))
+wrdata filter_ac.txt filter_h
 alterparam code = 0
 reset
 setplot new
-ac dec 2000 1meg 100meg
+ac dec 500 2.5meg 60meg
 let filter_h = (v(outp) - v(outn))/(v(inp) - v(inn))
 wrdata filter_ac_code0.txt filter_h
 alterparam code = 15
 reset
 setplot new
-ac dec 2000 1meg 100meg
+ac dec 500 2.5meg 60meg
 let filter_h = (v(outp) - v(outn))/(v(inp) - v(inn))
 wrdata filter_ac_code15.txt filter_h
 .endc}
@@ -177,18 +193,22 @@ if {[catch {fit::fixed_capacitance $fc_code0 $fc_code15} cfix]} {
 }
 
 # ONE BIQUAD AT THE SAME CODE
-# An AC run gives the linear fit. Then two tones at the biquad's own centre, 40 and
-# 400 mVpp, on from the start, leave the operating point alone. The envelope of one
-# biquad settles in about 0.4 us, and the 0.4 us window holds whole periods of any
-# multiple of 2.5 MHz and its third harmonic. The change of the complex gain between the
-# two drives carries the cubic of the input cell (magnitude) and of the loop cells
-# (mainly phase), which is why the tone sits at the centre, where the phase is steepest.
+# An AC run gives the linear fit. Then three tones at the biquad's own centre, on from
+# the start, leave the operating point alone. The envelope of one biquad settles in about
+# 0.4 us. The window that follows must hold whole periods of the tone and its third
+# harmonic in whole steps of the 0.05 ns grid that window.spi samples, so it is 0.2 us
+# for a multiple of 5 MHz and 0.4 us for any other multiple of 2.5 MHz. A 0.5 ns step
+# moves the gain change between the drives by less than 0.001 dB and 0.01 degrees against
+# 0.25 ns. The change of the complex gain between the drives carries the cubic of the
+# input cell (magnitude) and of the loop cells (mainly phase), which is why the tone sits
+# at the centre, where the phase is steepest.
 proc biquad_deck {name amplitude frequency body} {
     global env include_dir code
     set template [string map [list %BODY% $body] {ASHEN model bench, one biquad at code %CODE%
 
 .include %HEADER%
 .include %NETLIST%
+.options klu noopiter
 .param amp1=%AMPLITUDE% f1=%FREQUENCY% td1=0 amp2=0 f2=15meg
 .param pd0=0 pd1=0 pd2=0 tpd1=1 tpd2=2
 .param code=%CODE%
@@ -242,15 +262,21 @@ if {[catch {
 } message]} {
     fail "biquad fit: $message"
 }
-set drive_hz [expr {2.5e6*max(2, round([dict get $fitted f0_hz]/2.5e6))}]
+set drive_multiple [expr {max(2, round([dict get $fitted f0_hz]/2.5e6))}]
+set drive_hz [expr {2.5e6*$drive_multiple}]
+set window_stop [expr {$drive_multiple % 2 == 0 ? "0.6u" : "0.8u"}]
 
-# TWO DRIVES
-set drives {small 0.02 large 0.2}
+# THREE DRIVES
+# 40, 80 and 140 mVpp. At ss_cold the gain change per V^2 departs from its value at
+# 100 mVpp by 5% at 140 mVpp, 16% at 200 and 70% at 400 mVpp, where the loop cells
+# compress by about a quarter, so a cubic fitted there reads the in-band products low.
+set drives {small 0.02 middle 0.04 large 0.07}
 foreach {drive amplitude} $drives {
-    biquad_deck biquad_$drive $amplitude $drive_hz [string map [list %THIRD% [expr {3*$drive_hz}]] {.control
+    biquad_deck biquad_$drive $amplitude $drive_hz [string map [list %THIRD% [expr {3*$drive_hz}] \
+        %STOP% $window_stop] {.control
 set window_start = 0.4u
-set window_stop = 0.8u
-set window_tmax = 0.25n
+set window_stop = %STOP%
+set window_tmax = 0.5n
 set window_freqs = ( %FREQUENCY% %THIRD% )
 .endc
 .include %INCLUDE%/window.spi
@@ -290,6 +316,7 @@ echo "biquad_third = $&biquad_third"
 }
 set fundamental [number $biquad(large) biquad_window_out biquad_large.sp]
 set third [number $biquad(large) biquad_third biquad_large.sp]
+lassign [fit::gain_change $gain(middle) $gain(small)] middle_change_db middle_change_deg
 lassign [fit::gain_change $gain(large) $gain(small)] change_db change_deg
 
 if {[catch {fit::unit_ratio [file join $root spice ashen_biquad.spice] g4 g1} g4_ratio]} {
@@ -311,7 +338,7 @@ proc model_run {name parameters args} {
         fail $message
     }
     file delete $name.txt
-    if {[catch {exec vvp -n model.vvp +params=$name.params +out=$name.txt {*}$args >$name.log 2>@1} message]} {
+    if {[catch {timed $name {exec vvp -n model.vvp +params=$name.params +out=$name.txt {*}$args >$name.log 2>@1}} message]} {
         fail "the model run $name failed ($message), see $name.log"
     }
     set handle [open $name.log]
@@ -338,28 +365,27 @@ proc model_tones {name parameters args} {
 }
 
 # CUBIC FIT
-# a3 of the input cell and a3_loop of the loop cells are found so that one model stage
-# changes its complex gain between the two drives as the extracted biquad does.
-proc stage_change {parameters amplitudes point} {
+# One model stage runs at the measured drives. It settles in 0.6 us, over 20 time
+# constants of its envelope, and 0.4 us holds whole periods of any multiple of 2.5 MHz.
+proc stage_gains {parameters amplitudes point} {
     set parameters [dict merge $parameters [dict create a3 [lindex $point 0] a3_loop [lindex $point 1]]]
-    set result {}
-    foreach drive {small large} {
-        set table [model_tones cubic_$drive $parameters +stages=1 +f1=$::drive_hz +a1=[dict get $amplitudes $drive] \
-            +tsettle=2e-6 +tmeas=1e-6]
+    set gains {}
+    set index 0
+    foreach amplitude $amplitudes {
+        set table [model_tones cubic_[incr index] $parameters +stages=1 +f1=$::drive_hz +a1=$amplitude \
+            +tsettle=0.6e-6 +tmeas=0.4e-6]
         lassign [dict get $table fund1] level phase
-        set stage($drive) [list [expr {$level/[dict get $amplitudes $drive]*cos($phase*$fit::pi/180)}] \
-            [expr {$level/[dict get $amplitudes $drive]*sin($phase*$fit::pi/180)}]]
+        lappend gains [list [expr {$level/$amplitude*cos($phase*$fit::pi/180)}] \
+            [expr {$level/$amplitude*sin($phase*$fit::pi/180)}]]
     }
-    return [fit::gain_change $stage(large) $stage(small)]
+    return $gains
 }
-set amplitudes [dict create small $input_peak(small) large $input_peak(large)]
-if {[catch {
-    fit::newton2 [list stage_change $parameters $amplitudes] [list $change_db $change_deg] {0 0} {0.1 0.1} \
-        {0.002 0.02} {5 5}
-} cubic]} {
+set measured [lmap drive {small middle large} {list $input_peak($drive) $gain($drive)}]
+if {[catch {fit::cubic $measured [list stage_gains $parameters]} cubic]} {
     fail "cubic fit: $cubic"
 }
-lassign $cubic a3 a3_loop
+set a3 [dict get $cubic a3]
+set a3_loop [dict get $cubic a3_loop]
 dict set parameters a3 $a3
 dict set parameters a3_loop $a3_loop
 if {[catch {fit::write_parameters params.txt $parameters} message]} {
@@ -378,7 +404,12 @@ figure fit_residual_db [dict get $fitted residual_db] 4
 figure fit_g4_ratio $g4_ratio 4
 figure fit_a3 $a3 4
 figure fit_a3_loop $a3_loop 4
-figure biquad_gain_change_db $change_db 4
+figure fit_cubic_residual_db [dict get $cubic residual_db] 5
+figure fit_cubic_residual_deg [dict get $cubic residual_deg] 4
+figure biquad_square_law_departure_pct [expr {100*[dict get $cubic departure]}] 2
+figure biquad_gain_change_db_middle $middle_change_db 5
+figure biquad_phase_change_deg_middle $middle_change_deg 4
+figure biquad_gain_change_db $change_db 5
 figure biquad_phase_change_deg $change_deg 4
 figure biquad_hd3_dbc [expr {20*log10($third/$fundamental)}] 2
 figure biquad_vcm $vcm 4
@@ -388,15 +419,20 @@ if {$mode eq "agreement"} {
     # FC AND CENTRE GAIN
     # At the trimmed code, then at both ends of the array, each against the filter's AC
     # at the same code. The sweep runs at 1 mV, where the cubics move nothing, so they are
-    # left out to spare the model's iterations.
+    # left out to spare the model's iterations. It spans f0/1.5 to 1.5 f0 of the code,
+    # beyond the -3 dB band of the cascade (0.78 to 1.29 f0 for a Q of 1).
     set small_signal [dict merge $parameters [dict create a3 0 a3_loop 0]]
     foreach {tag table model_code} [list trimmed filter_ac.txt $code code0 filter_ac_code0.txt 0 \
         code15 filter_ac_code15.txt 15] {
-        model_run sweep_$tag $small_signal +mode=sweep +code=$model_code +fstart=1e6 +fstop=100e6 +ppd=200 +amp=1e-3
+        set f0_code [expr {[dict get $parameters f0_hz]*($cfix + $code)/($cfix + $model_code)}]
+        set fstart [format %.6g [expr {$f0_code/1.5}]]
+        set fstop [format %.6g [expr {$f0_code*1.5}]]
+        model_run sweep_$tag $small_signal +mode=sweep +code=$model_code +fstart=$fstart +fstop=$fstop +ppd=200 +amp=1e-3
         if {[catch {
             set model_rows [fit::read_gain_table sweep_$tag.txt]
-            if {[llength $model_rows] < 400} {
-                error "sweep_$tag.txt holds [llength $model_rows] rows, too few for 1 to 100 MHz at 200 a decade"
+            set expected [expr {int(floor(200*log10($fstop/$fstart) + 1e-9)) + 1}]
+            if {[llength $model_rows] != $expected} {
+                error "sweep_$tag.txt holds [llength $model_rows] rows, not $expected for $fstart to $fstop Hz at 200 a decade"
             }
             set model_band [fit::band $model_rows]
             set filter_band [fit::band [fit::gain_db_rows [fit::read_complex_table $table]]]
