@@ -9,6 +9,10 @@ ASHEN desensitisation by a 1 MHz blocker at the trimmed code
 .include include/fixture.spi
 xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q0 q1 q2 q3 ashen
 .include ../spice/ashen.spice
+
+* KLU and no plain first iteration of the operating point: a third less time with the
+* same figures, and no node of this deck is reached by capacitors alone
+.options klu noopiter
 .include include/tuner_reset.spi
 
 .control

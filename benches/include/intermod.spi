@@ -17,10 +17,12 @@ set intermod_ac_high = "$&intermod_ac_high"
 
 * TRANSIENT
 * The 2 us window holds whole periods of both tones and both products.
+* A 1 ns step, 60 points a period at 16.5 MHz, moves the figure by 0.01 dB against
+* 0.5 ns at half the time.
 .control
 set window_start = 0.6u
 set window_stop = 2.6u
-set window_tmax = 0.5n
+set window_tmax = 1n
 set window_freqs = ( 14.5e6 15.5e6 13.5e6 16.5e6 )
 set window_sources = 1
 .endc
