@@ -10,8 +10,8 @@ ASHEN desensitisation by a 1 MHz blocker at the trimmed code
 xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q0 q1 q2 q3 ashen
 .include ../spice/ashen.spice
 
-* KLU and no plain first iteration of the operating point: a third less time with the
-* same figures, and no node of this deck is reached by capacitors alone
+* KLU and no plain first iteration of the operating point: up to a third less time,
+* figures within 0.1 dB, and no node of this deck is reached by capacitors alone
 .options klu noopiter
 .include include/tuner_reset.spi
 

@@ -17,12 +17,10 @@ set desense_ac_wanted = "$&desense_ac_wanted"
 * WITH THE BLOCKER
 * The window starts at 1 us because the blocker also moves the slow integrator zeros, and
 * it holds one period of 1 MHz.
-* A 1 ns step, 60 points a period at 16.5 MHz, moves the figure by 0.01 dB against
-* 0.5 ns at half the time.
 .control
 set window_start = 1u
 set window_stop = 2u
-set window_tmax = 1n
+set window_tmax = 0.5n
 set window_freqs = ( 15e6 1e6 )
 set window_sources = 1
 .endc

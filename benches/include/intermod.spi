@@ -18,7 +18,8 @@ set intermod_ac_high = "$&intermod_ac_high"
 * TRANSIENT
 * The 2 us window holds whole periods of both tones and both products.
 * A 1 ns step, 60 points a period at 16.5 MHz, moves the figure by 0.01 dB against
-* 0.5 ns at half the time.
+* 0.5 ns at tt and ss_cold in half the time. The desense bench keeps 0.5 ns, since its
+* 300 mVpp blocker read 0.6 dB more loss at ss_cold with 1 ns.
 .control
 set window_start = 0.6u
 set window_stop = 2.6u
