@@ -1446,6 +1446,14 @@ so tuner_load stays open in signoff/pending with these three attempts. At 3/0.15
 G1 gates take 2.4 to 3.3% and the pins 3.2 to 5.3%, because the pins see the whole
 switch and the gates behind it.
 
+The 3/0.15 switches also cost linearity at the slow corners. On the five-corner runs
+of the benches (``signoff sim`` on commit 06e2540) desensitisation by the 300 mVpp
+blocker reads 3.74 dB at ss_cold and 1.01 dB at ss_hot, against 3.1 dB and under 1 dB
+with the native switches, in-band IM3 -25.86 dBc at ss_cold against -25.66 dBc, and
+the out-of-band intercept -7.57 against -7.50 dBV. We take it that the blocker moves
+the switch's on-resistance at VCM, but that has not been traced. Both linearity rows
+were open before and stay open.
+
 Records
 ~~~~~~~
 
