@@ -1447,8 +1447,8 @@ G1 gates take 2.4 to 3.3% and the pins 3.2 to 5.3%, because the pins see the who
 switch and the gates behind it.
 
 The 3/0.15 switches also cost linearity at the slow corners. On the five-corner runs
-of the benches (``signoff sim`` on commit 06e2540) desensitisation by the 300 mVpp
-blocker reads 3.74 dB at ss_cold and 1.01 dB at ss_hot, against 3.1 dB and under 1 dB
+of the benches (``signoff sim`` on commit 4715e3a) desensitisation by the 300 mVpp
+blocker reads 3.74 dB at ss_cold and 1.01 dB at ss_hot, against 3.1 and 0.98 dB
 with the native switches, in-band IM3 -25.86 dBc at ss_cold against -25.66 dBc, and
 the out-of-band intercept -7.57 against -7.50 dBV. We take it that the blocker moves
 the switch's on-resistance at VCM, but that has not been traced. Both linearity rows
