@@ -162,14 +162,24 @@ test: netlists model-lint
 	tclsh tests/model.tcl
 	tclsh tests/make_targets.tcl
 
-# tests, then sign-off of every configuration; OPEN (all failures pending) passes
+# tests, then sign-off of every configuration; OPEN (all failures pending) passes. The
+# filter's configuration takes every core, and the smaller ones run beside it on two.
 check: test $(SIGNOFF_INPUTS)
 	@status=0; \
+	logs=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  log=$(BUILD)/signoff-$$(basename $$config .toml).log; \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config > $$log 2>&1; cat $$log; \
+	  logs="$$logs $(BUILD)/signoff-$$(basename $$config .toml).log"; \
+	done; \
+	echo "== signoff run signoff/ashen.toml, and the other configurations beside it on two cores"; \
+	signoff run signoff/ashen.toml > $(BUILD)/signoff-ashen.log 2>&1 & \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|signoff/ashen.toml) continue ;; esac; \
+	  signoff run -j 2 $$config > $(BUILD)/signoff-$$(basename $$config .toml).log 2>&1; \
+	done; \
+	wait; \
+	for log in $$logs; do \
+	  echo "== $$log"; cat $$log; \
 	  case "$$(tail -n 1 $$log)" in \
 	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 	    *) status=1 ;; \
