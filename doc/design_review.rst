@@ -535,8 +535,14 @@ stand in signoff/pending.
      - The model's loop cubic is fitted from two drives, the larger at about 24%
        compression at ss_cold, with no residual.
      - minor
-     - See the model bench's fit in the design notes (Model).
-     - model bench; tests of the fit
+     - Three drives at 40, 80 and 140 mVpp, the largest where the change per V^2
+       departs from that at 100 mVpp by 5% at ss_cold (16% at 200 and 70% at 400
+       mVpp). a3 and a3_loop are fitted by least squares with the largest miss
+       printed, and the bench stops where the change per V^2 at 140 mVpp departs
+       from that at 80 mVpp by more than 20% (design notes failure 48).
+     - model and model_linearity benches at five corners; tests of the fit in
+       tests/fit.tcl (synthetic cubic, square-law departure, factor of 2, garbled
+       table) and the model_cubic_fit case of tests/model.tcl
    * - U12
      - CI takes 83 minutes; every bench repeats the sixteen-code trim search.
      - serious
