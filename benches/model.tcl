@@ -142,10 +142,16 @@ xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q
 }
 
 # FILTER AT ITS TRIMMED CODE
-# The agreement run also writes the AC at the trimmed code and at both ends of the array.
+# The trim search halves the code range after visiting both ends, whose fc set the
+# array's fixed capacitance. The agreement run also writes the AC at the trimmed code and
+# at both ends of the array.
 # 2.5 to 60 MHz holds the -3 dB band of every code at every corner, and 500 points a
 # decade put the band measure within 0.001% and 0.001 dB of a fine grid.
-set filter_body {.include %INCLUDE%/trim.spi
+set filter_body {.control
+set trim_bisect = 1
+set trim_ends = 1
+.endc
+.include %INCLUDE%/trim.spi
 .include %INCLUDE%/opcheck.spi
 
 .control

@@ -464,10 +464,14 @@ In power-down the logic's supply is cut by a header and TCLK is blocked at the p
 At ff_hot, with the whole tuner on transistors and TCLK toggling at 32 MHz through
 the last 10 us, the macro draws 0.251 uA, of which TCLK adds 7 nA (``signoff sim
 signoff/ashen.toml powerdown --corner ff_hot`` on the circuits of commit dace7cc). With AUTO low and TCLK quiet, the tuner draws no
-current and the macro is the specified filter. The idle tuner adds 0.5% to the
-capacitance of V1 of biquad 1 and 0.06% to the outputs, but its input switches
-more than double the capacitance at the G1 gates of biquad 1 (135 to 159%), against
-the 2% that we set for ourselves (Limits of this release).
+current and the macro is the specified filter. The idle tuner adds 0.6 to 0.9% to
+the capacitance of V1 of biquad 1 and 0.06% to the outputs. Its input switches
+(3/0.15 nfet_01v8_lvt a side, in series with the G1 gates of biquad 1) add 2.4 to
+3.3% at those gates and 3.2 to 5.3% at the pins, against the 2% that we set for
+ourselves, and 1.8% to the input-referred noise at ss_hot (Limits of this release).
+The searches above were recorded with the earlier native switches (8 x 10/0.5
+nfet_03v3_nvt a side), which sit open during a search, and have not been repeated on
+the present ones.
 
 Wake-up
 -------
@@ -789,10 +793,11 @@ which part of the filter moves them.
 Limits of this release
 ----------------------
 
-* In-band IM3 of two 50 mVpp tones misses -30 dBc at ss_cold (-25.66 dBc), and a
-  300 mVpp blocker at 1 MHz costs 3.1 dB there against 1 dB. Both are rows of
-  our own, beyond the specification, and stay on the pending list with three
-  attempts each in the design notes.
+* In-band IM3 of two 50 mVpp tones misses -30 dBc at ss_cold (-25.86 dBc), and a
+  300 mVpp blocker at 1 MHz costs 3.74 dB there and 1.01 dB at ss_hot against 1 dB.
+  Both are rows of our own, beyond the specification, and stay on the pending list
+  with three attempts each in the design notes. The input switches of this release
+  add about 0.6 dB of the loss at ss_cold.
 * The array's range misses covering 15 MHz with 3% to spare at both ends, since its
   first step is held under 16% (Response and trim). The best code is within 6% at
   every corner on both views.
@@ -810,8 +815,10 @@ Limits of this release
   minutes of one core a corner. On the sign-off view they are met at tt, ss_cold,
   ss_hot and ff_hot and at three of the six crossings. The searches at ff_cold and at
   the other three crossings ran past their time limits and are not recorded.
-* The idle tuner's input switches add 135 to 159% to the capacitance at the G1 gates
-  of biquad 1 against our own figure of 2%. The response rows hold with them.
+* The idle tuner's input switches add up to 5.3% to the capacitance at the pins and
+  3.3% at the G1 gates of biquad 1, against our own figure of 2%. A thin-oxide switch
+  at VCM and 1.62 V cannot meet that figure and the noise budget together, and the
+  locked rows decide its size (three attempts in the design notes).
 * Search power at the fast corners is 0.38 mW against a stretch figure of 0.3 mW.
 * With the tuner in place, the noise bench gave no value at tt and ss_cold and the
   wake-up runs outlived their time limit in the last CI run (commit 01aa888), so the

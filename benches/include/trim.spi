@@ -5,7 +5,8 @@
 * A deck that needs only the best code sets trim_bisect to 1 in a .control block ahead
 * of this file. fc falls at every step of the code, so the best code is one of the two
 * either side of 15 MHz, and halving the range visits both in four or five AC runs
-* instead of sixteen. Only the visited codes print trim_fc_codeN.
+* instead of sixteen. Only the visited codes print trim_fc_codeN. With trim_ends at 1
+* as well, codes 0 and 15 are visited first.
 .control
 save outp outn
 set trim_ok = 1
@@ -21,15 +22,24 @@ set trim_watch_fc = 0
 if $?trim_bisect eq 0
   set trim_bisect = 0
 end
+if $?trim_ends eq 0
+  set trim_ends = 0
+end
 set trim_lo = -1
 set trim_hi = 16
 set trim_step = 0
+set trim_count = 0
 set trim_more = 1
 while $trim_more eq 1
   if $trim_bisect eq 1
     let trim_next = floor(($trim_lo + $trim_hi)/2)
+    if $trim_ends eq 1 and $trim_count lt 2
+      let trim_next = 15*$trim_count
+    end
     set trim_step = "$&trim_next"
   end
+  let trim_counted = $trim_count + 1
+  set trim_count = "$&trim_counted"
   alterparam code = $trim_step
   reset
 
@@ -87,12 +97,19 @@ while $trim_more eq 1
   * NEXT CODE
   * A failed run counts as below 15 MHz, and trim_ok is already 0.
   if trim_valid and trim_fc ge 15e6
-    set trim_lo = $trim_step
+    if $trim_step gt $trim_lo
+      set trim_lo = $trim_step
+    end
   else
-    set trim_hi = $trim_step
+    if $trim_step lt $trim_hi
+      set trim_hi = $trim_step
+    end
   end
   if $trim_bisect eq 1
     let trim_gap = $trim_hi - $trim_lo
+    if $trim_ends eq 1 and $trim_count lt 2
+      let trim_gap = 2
+    end
   else
     let trim_gap = 16 - $trim_step
     let trim_next = $trim_step + 1
