@@ -20,13 +20,17 @@ xdut vdd 0 inp inn outp outn iref pd d0 d1 d2 d3 tclk tune auto rstn done fail q
 
 * Trapezoidal integration rings i(vdd) by tens of uA from step to step in the hold,
 * which swamps a sub-uA average, so this deck integrates with gear.
-.options method=gear
+* The synthesised logic makes each step slow, so the quiet hold may take steps of up to
+* 10 us, which halves the time points against 1 us and leaves the current within 0.1 nA
+* at tt and ff_hot. KLU, and no plain first iteration of the operating point, take off
+* another quarter.
+.options method=gear klu noopiter
 
 .control
 
 * ENABLED START, THEN PD
 save i(vdd) v(outp) v(outn) v(xdut.xcore.vp) v(xdut.xcore.vpark)
-tran 100n $&tstop_pd 0 1u
+tran 100n $&tstop_pd 0 10u
 
 * At ff_hot the parked nodes and VPARK drift for about 0.5 ms, and the current
 * with them. Two late windows are compared and the larger is kept, and a current
