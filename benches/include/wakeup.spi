@@ -2,9 +2,13 @@
 * The deck sets amp1, f1, code, tpd1, td1, thold, tref_stop and tpace, then places xdut.
 
 * STEP PACING
-* The hold runs at a TMAX of 50 ns. The breakpoints of this bench-only pulse
-* hold the step near 1 ns from shortly before the tone to the end of the run.
-vpace pace 0 pulse(0 1 {tpace} 1n 1n 1n 4n)
+* The hold runs at a TMAX of 1 us. At 50 ns, trapezoidal integration rang from step to
+* step through the quiet hold and held Vp 2.5 mV high after 1 ms at ff_hot, where at
+* 1 us it tracks gear. From shortly before the tone the breakpoints of this bench-only
+* pulse, 2.5 ns apart, set the step. ngspice opens each interval at a tenth of it and
+* then at most doubles the step, so the steps stay within 0.25 to 1 ns, the reference's
+* TMAX.
+vpace pace 0 pulse(0 1 {tpace} 2.5n 2.5n 2.5n 10n)
 rpace pace 0 1k
 
 * TIMES FOR THE CONTROL SECTION
@@ -52,7 +56,7 @@ alterparam td1=$&ttone
 alterparam tpace=$&tfine
 reset
 save v(outp) v(outn) v(xdut.xcore.vp) v(pd)
-tran 10n $&tend 0 50n
+tran 10n $&tend 0 1u
 
 let tprobe = tenable - 10n
 meas tran vp_before_pd find v(xdut.xcore.vp) at=$&tprobe
