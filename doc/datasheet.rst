@@ -820,9 +820,10 @@ Limits of this release
   at VCM and 1.62 V cannot meet that figure and the noise budget together, and the
   locked rows decide its size (three attempts in the design notes).
 * Search power at the fast corners is 0.38 mW against a stretch figure of 0.3 mW.
-* With the tuner in place, the noise bench gave no value at tt and ss_cold and the
-  wake-up runs outlived their time limit in the last CI run (commit 01aa888), so the
-  Performance table above, from commit 9c322d7, is not yet confirmed for this
-  release.
+* With the tuner in place, the CI run on commit e8a9389 met every row of the
+  specification at every corner (README, Results), but the Performance table above
+  is still that of commit 9c322d7. The noise figure is now the integral of the
+  input-referred spectrum, 222.6 uV rms at ss_hot, and CI took 50.4 minutes against
+  its aim of 30.
 * On the schematic view at tt the search keeps code 6 against the AC search's 5 on
   that view, while the sign-off view keeps 5. The cause is not traced.

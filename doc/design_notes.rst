@@ -1490,6 +1490,112 @@ Records
   5.3% at the pins (Input switches above; failures 38 and 46).
 
 
+Run time of the sign-off
+------------------------
+
+The CI run on commit e8a9389 (``.ci/run`` in a fresh clone with an empty HOME, on
+8 cores) ended with exit 0 after 50.4 minutes: 4 minutes of build and tests, then
+``signoff run signoff/ashen.toml`` (40 minutes of wall time for its rows, 8 for its
+faults) with the three smaller configurations beside it on two cores. The machine
+was shared with two to four scratch runs of our own for part of that time, so the
+figures are high. Each run's time below is read from its run folder (deck written to
+last file written), and the model benches from the times they log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Core-minutes
+     - Longest run (min)
+   * - response
+     - 5
+     - 5.4
+     - 1.3 (ff_cold)
+   * - noise
+     - 5
+     - 8.0
+     - 2.3 (ff_cold)
+   * - distortion
+     - 5
+     - 36.1
+     - 7.6 (ff_cold)
+   * - power
+     - 1
+     - 4.2
+     - 4.2 (tt)
+   * - powerdown
+     - 5
+     - 60.1
+     - 23.4 (ff_cold)
+   * - wakeup, 85 C
+     - 3
+     - 33.9
+     - 11.7 (ss_hot)
+   * - tones
+     - 5
+     - 17.9
+     - 4.1 (ff_cold)
+   * - bias_loop
+     - 5
+     - 4.2
+     - 1.0 (ff_cold)
+   * - cm_loop
+     - 5
+     - 7.9
+     - 2.0 (ss_cold)
+   * - startup
+     - 5
+     - 9.0
+     - 2.1 (ss_hot)
+   * - output_cm, 20 samples
+     - 20
+     - 6.4
+     - 0.4
+   * - model
+     - 5
+     - 18.1
+     - 4.0 (ss_cold)
+   * - model_linearity
+     - 5
+     - 48.1
+     - 10.3 (ss_cold)
+   * - intermod
+     - 5
+     - 13.0
+     - 2.9 (ff_cold)
+   * - desense
+     - 5
+     - 26.8
+     - 5.8 (ss_hot)
+   * - blockers
+     - 5
+     - 14.2
+     - 3.2 (tt)
+   * - ashen_silicon response
+     - 5
+     - 8.1
+     - 2.1 (ff_cold)
+   * - ashen_tuning tuner_load
+     - 5
+     - 6.9
+     - 1.8 (ff_cold)
+   * - ashen_biquad biquad
+     - 3
+     - 1.6
+     - 0.7 (ss_hot)
+
+The faults (the response and model benches again at five corners, and the logic's
+testbench) took 8 minutes of wall time. The run is over the 30 minutes that CI may
+take, and three runs are over the 10 minutes we allow one: the power-down run at
+ff_cold (23.4 minutes, against 12 minutes in a ``signoff sim`` run of the same deck), the
+wake-up run at ss_hot and model_linearity at ss_cold. Every transient of the filter
+costs about 0.05 s a time point with the tuner's cells and the always-on leaf in the
+macro (about a fifth of its transistors are the leaf's), and the power-down bench about
+0.15 s with the synthesised logic. This is open in signoff/pending. Before this
+milestone's changes, the same configuration took 83 minutes with the wake-up runs
+stopped at their limit.
+
 Design failures
 ---------------
 
@@ -1813,6 +1919,20 @@ Design failures
     residual to show it. Fix: three drives at 40, 80 and 140 mVpp, a square-law check
     that stops the bench beyond 20%, and a least-squares fit with its residual
     printed (Model).
+
+49. **The quiet holds ran at the step of the events.** Beyond failure 44, the wake-up
+    deck held its 50 ns TMAX through the whole 1 ms of power-down, which with
+    trapezoidal integration rang from step to step and pumped Vp up by 2.5 mV over
+    the hold at ff_hot; its second transient took 34,697 time points and 836 s at
+    ff_hot (scratch run on commit b0f3da5). The power-down deck took 1 us steps
+    through its 2 ms hold with the synthesised logic on transistors, so each of its
+    3,630 points at ff_hot cost about 0.1 s. Fix: the wake-up hold may step up to
+    1 us, with the pacing breakpoints 2.5 ns apart from 300 ns before release (wake-up
+    0.167 us at ff_hot, as before), and the power-down hold up to 10 us with KLU:
+    1,839 points and 303 s against 3,630 and 414 s at ff_hot, 0.2504 uA in both
+    (scratch runs on the CI netlists of commit ff6fde7). The power-down run at
+    ff_cold still takes about 12 minutes of one core (``signoff sim`` on commit
+    e8a9389 on a shared machine), more than the 10 minutes we allow a run.
 
 Three attempts at 0 to +1 dB a biquad
 -------------------------------------

@@ -547,7 +547,10 @@ stand in signoff/pending.
      - CI takes 83 minutes; every bench repeats the sixteen-code trim search.
      - serious
      - The trim search halves the code range where only the best code is needed
-       (design notes failure 47); the slow transients were traced and trimmed.
+       (design notes failures 47 and 49), KLU in the filter's decks, coarser steps
+       through the quiet holds, make check with the small configurations beside
+       the filter's. The CI run on commit e8a9389 took 50.4 minutes, down from 83 but
+       still over 30, with three runs over 10 minutes; open in signoff/pending.
      - CI run; time table in the design notes (Run time of the sign-off)
    * - U13
      - signoff/ashen_biquad.toml errors because the one-biquad bench includes the

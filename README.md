@@ -63,68 +63,80 @@ RSTN DONE FAIL Q0 Q1 Q2 Q3`. With AUTO low the macro is the specified filter.
 ## Results
 
 The figures come from the CI run (`.ci/run` in a fresh clone with an empty HOME) on
-commit 9c322d7: `signoff run signoff/ashen.toml` on the sign-off view (the drawn
-biquad extracted, capacitance only, and placed three times, the replica bias from
-its schematic), which ended in SIGNOFF OPEN with only the two linearity rows of our
-own open, and `signoff run signoff/ashen_silicon.toml` on the silicon view, which
-ended in SIGNOFF PASS. signoff's own table calls these "on the schematic", because
-the replica bias has no layout. The worst corner is named. The benches drive the
-filter through 1 kOhm a side and load each output with 0.5 pF. The schematic
-configuration was not run again on the resized array.
+commit e8a9389: `signoff run signoff/ashen.toml` on the sign-off view (the drawn
+biquad extracted, capacitance only, and placed three times, the replica bias, the
+tuner's cells and the always-on leaf from their schematics, the logic in its reset
+view), which ended in SIGNOFF OPEN with only the rows of signoff/pending open, and
+`signoff run signoff/ashen_silicon.toml` on the silicon view, which ended in SIGNOFF
+PASS. signoff's own table calls these "on the schematic", because the replica bias
+has no layout. The worst corner is named. The benches drive the filter through
+1 kOhm a side and load each output with 0.5 pF, with AUTO low and TCLK quiet.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Centre frequency at the best code, sign-off view | 13.5 to 16.5 MHz | 14.48 to 15.29 MHz | tt, ff_hot |
-| Centre frequency at the best code, silicon view (own row) | 14.1 to 15.9 MHz | 14.75 to 15.46 MHz | ff_hot, ff_cold |
+| Centre frequency at the best code, sign-off view | 13.5 to 16.5 MHz | 14.47 to 15.28 MHz | tt, ff_hot |
+| Centre frequency at the best code, silicon view (own row) | 14.1 to 15.9 MHz | 14.74 to 15.45 MHz | ff_cold |
 | Attenuation of 1 MHz | at least 40 dB | 72.24 dB | ff_hot |
-| Input-referred noise, 10 to 20 MHz | at most 300 uV rms (stretch 200) | 218.7 uV rms | ss_hot |
-| HD3, 100 mVpp at 15 MHz | at most -40 dBc | -54.86 dBc | ss_cold |
+| Input-referred noise, 10 to 20 MHz | at most 300 uV rms (stretch 200) | 222.6 uV rms | ss_hot |
+| HD3, 100 mVpp at 15 MHz | at most -40 dBc | -55.21 dBc | ss_cold |
 | Supply power, enabled | at most 3 mW | 2.51 mW | tt |
-| Power-down current | at most 2 uA (stretch 0.5) | 0.253 uA | ff_cold |
+| Power-down current, TCLK running at the end | at most 2 uA (stretch 0.5) | 0.256 uA | ff_cold |
 | Wake-up after 1 ms of power-down at 85 C | at most 2 us | 0.200 us | ss_hot |
-| Selectivity of a 1 MHz plus 15 MHz two-tone transient | at least 40 dB | 71.88 dB | ff_hot |
-| Replica loop phase margin | at least 45 deg | 63.9 deg | ff_hot |
+| Selectivity of a 1 MHz plus 15 MHz two-tone transient | at least 40 dB | 71.86 dB | ff_hot |
+| Whole filter at tt, two-tone selectivity | at least 40 dB | 72.73 dB | tt |
+| Replica loop phase margin | at least 45 deg | 63.96 deg | ff_hot |
 | Common-mode return ratio of the biquad loop | at most 0.5 | 0.308 | ff_hot |
-| Start-up after a 100 ns supply ramp | at most 10 us | 1.01 us | ss_hot |
-| Output common mode minus VDD/2, 20 mismatch samples, 3 sigma | reported | -24.6 mV | tt |
-| Whole filter at tt, two-tone selectivity | at least 40 dB | 72.77 dB | tt |
-| Model against transistors, centre gain | at most 0.5 dB | 0.270 dB | ss_hot |
-| Model against transistors, centre frequency | at most 3% | 1.120% | ss_hot |
-| In-band IM3, two 50 mVpp tones at 14.5 and 15.5 MHz (own row) | at most -30 dBc | -25.66 dBc, open | ss_cold |
-| Desensitisation by a 300 mVpp blocker at 1 MHz (own row) | at most 1 dB | 3.10 dB, open | ss_cold |
-| Out-of-band IIP3, 27 and 39 MHz blockers (own row) | reported | -7.50 dBV | ss_cold |
-| Model against transistors, in-band IM3 (own row) | at most 3 dB | 0.87 dB | tt |
-| Model against transistors, desensitisation (own row) | reported | 0.20 dB | ss_hot |
+| Start-up after a 100 ns supply ramp | at most 10 us | 1.00 us | ss_hot |
+| Output common mode minus VDD/2, 20 mismatch samples, 3 sigma | reported | -23.1 mV | tt |
+| Model against transistors, centre gain | at most 0.5 dB | 0.339 dB | ss_cold |
+| Model against transistors, centre frequency | at most 3% | 1.331% | ss_cold |
+| In-band IM3, two 50 mVpp tones at 14.5 and 15.5 MHz (own row) | at most -30 dBc | -25.86 dBc, open | ss_cold |
+| Desensitisation by a 300 mVpp blocker at 1 MHz (own row) | at most 1 dB | 3.74 dB, open | ss_cold |
+| Out-of-band IIP3, 27 and 39 MHz blockers (own row) | reported | -7.57 dBV | ss_cold |
+| Drive of each linearity tone at the source against its definition (six own rows) | 0.98 to 1.02 | 0.99875 to 1.0000 | tt |
+| Model against transistors, in-band IM3 (own row) | at most 3 dB | 0.53 dB | ss_cold |
+| Model against transistors, desensitisation (own row) | reported | 0.17 dB | ss_cold |
+| Tuner logic testbench, failed cases (own row) | 0 | 0 | no corners |
+| Tuner logic, TUNE to the end of STORE at 32 MHz (own row) | at most 60 us | 55.99 us | tt table |
+| Load of the idle tuner on a filter node (signoff/ashen_tuning.toml) | at most 2% | 5.26%, open | ss_hot |
+| Idle comparator output (signoff/ashen_tuning.toml) | -50 to 50 mV | 0.00007 mV | ff_hot |
 | Biquad centre frequency at its own best code (signoff/ashen_biquad.toml) | 13.5 to 16.5 MHz | 14.55 to 14.83 MHz | tt, ff_cold |
 
-The noise stretch row (200 uV rms) is missed at ss_hot and gates nothing. At tt
-the trim search picks code 5: 14.48 MHz on the sign-off view and 14.97 MHz on the
-silicon view, and the filter gain is +2.42 dB. Both planted circuit faults were
-caught in the same run, and the drawn biquad is clean in the DRC of KLayout and
-Magic, matches LVS, and its layout fault was caught in `signoff run
-signoff/ashen_biquad.toml`. It is 498.2 um wide and 167.2 um high (0.083 mm2).
+The noise stretch row (200 uV rms) is missed at ss_hot and gates nothing. The noise
+figure is the trapezoidal integral of the input-referred spectrum from 10 to
+20 MHz, because ngspice's own integral reads NaN with the idle tuner in the macro.
+The planted faults were caught in the same run, and the drawn biquad is clean in the
+DRC of KLayout and Magic, matches LVS, and its layout fault was caught in `signoff
+run signoff/ashen_biquad.toml`, which passed. It is 498.2 um wide and 167.2 um high
+(0.083 mm2).
 
-Two rows of our own stay open in `signoff/pending`. At ss_cold, where the cells run
-about 4 uA a branch, two 50 mVpp in-band tones make third-order products of
--25.66 dBc against -30 dBc, and a 300 mVpp blocker at 1 MHz costs 3.1 dB against
-1 dB. Three attempts on each are recorded in doc/design_notes.rst. The array's
-range cannot cover 15 MHz with 3% to spare at both ends while its first step stays
-under 16%; the best code is within 3.4% of 15 MHz at every corner on both views.
+Three rows of our own stay open in `signoff/pending`, each with three attempts in
+doc/design_notes.rst. At ss_cold, where the cells run about 4 uA a branch, two
+50 mVpp in-band tones make third-order products of -25.86 dBc against -30 dBc, and a
+300 mVpp blocker at 1 MHz costs 3.74 dB against 1 dB. The idle tuner's input
+switches (3/0.15 nfet_01v8_lvt a side, in series with the G1 gates of biquad 1) add
+up to 5.26% to the capacitance at the pins against our figure of 2%; a thin-oxide
+switch at VCM and 1.62 V cannot meet that figure and the noise budget together, and
+the locked noise and model rows set its size. The array's range cannot cover 15 MHz
+with 3% to spare at both ends while its first step stays under 16%; the best code is
+within 3.4% of 15 MHz at every corner on both views.
 
-The automatic tuner was added after that run. Its own rows are met where they run.
-In CI, signoff/ashen_tuning.toml holds the idle comparator's output low (idle_cmp) but
-misses the tuner's load: the input switches add 135 to 159% to the capacitance at the
-G1 gates of biquad 1 against our figure of 2%, which stays open in signoff/pending.
-The logic's testbench (tuner_logic, 28 cases, none failing) and the always-on leaf run
-in signoff/ashen.toml. A search from reset on the sign-off view (`make
-tuning-records`, outside CI, since one search takes 25 to 40 minutes of one core)
-keeps the AC search's code at tt, ss_cold, ss_hot and ff_hot and at three of the six
-crossings, within 1.9 to 4.6% of 15 MHz and in at most 56.2 us. The searches at
-ff_cold and at three crossings ran past their time limits and are not recorded. In
-the last CI run (commit 01aa888, fresh clone) the noise bench gave no value at tt and
-ss_cold and the three wake-up runs outlived signoff's 30-minute limit, so that run
-was not green and took 58 minutes (ashen_silicon passed, ashen_tuning ended OPEN on the tuner's load). The wake-up runs have an hour since,
-not yet run in CI, and both items stand in signoff/pending. signoff/pending says plainly that these rows are not run in CI.
+The automatic tuner's own rows run where they can. In CI, signoff/ashen_tuning.toml
+holds the idle comparator's output low (idle_cmp, met) and the tuner's load (open,
+above), and the logic's testbench (tuner_logic, 28 cases, none failing) runs in
+signoff/ashen.toml. A search from reset on the sign-off view (`make tuning-records`,
+outside CI, since one search takes 25 to 40 minutes of one core) kept the AC search's
+code at tt, ss_cold, ss_hot and ff_hot and at three of the six crossings, within 1.9
+to 4.6% of 15 MHz and in at most 56.2 us, with the earlier native input switches; it
+has not been repeated on the present ones. The comparator's offset under mismatch,
+the search rows in CI, the logic's reset test and flow and the always-on leaf's row
+are the next release's, and signoff/pending lists them.
+
+That CI run exited 0 after 50.4 minutes on 8 cores, over the 30 minutes that CI
+may take: the power-down run at ff_cold, with the synthesised logic on transistors,
+took 23.4 minutes of one core, and the wake-up run at ss_hot and model_linearity at
+ss_cold each passed 10. The time table is in doc/design_notes.rst (Run time of the
+sign-off), and the item stands in signoff/pending.
 
 ## Use
 
