@@ -62,7 +62,8 @@ Pins
      - a rising edge asks for a search while AUTO is high, PD low and RSTN high
    * - AUTO
      - input
-     - high: the code kept by the tuner drives the arrays; low: D0 to D3 do
+     - high: the code kept by the tuner drives the arrays; low: D0 to D3 do; hold low
+       in this release
    * - RSTN
      - input
      - active-low reset of the tuner, kept code included; aborts a search
@@ -105,11 +106,11 @@ Operating conditions
      - at most 0.5 pF a side
      - every bench loads each output with 0.5 pF
    * - Input common mode
-     - VDD/2 - 50 mV to VDD/2 + 300 mV
-     - gain at 15 MHz within 1 dB of its value at VDD/2 (see Input common mode)
+     - VDD/2
+     - above VDD/2 the gain falls steeply at the slow corners (see Input common mode)
    * - Input amplitude
      - 100 mVpp differential
-     - compression at most 0.04 dB at every corner
+     -
 
 Performance
 -----------
@@ -348,8 +349,8 @@ From ``signoff sim signoff/ashen.toml response --corner tt --samples 0`` with
 holds only at the supply and temperature where it was made. Near 1.8 V and 27 C fc
 moves by about 1.4% for 10 mV and 0.3% a kelvin, so at 85 C a code trimmed at
 27 C is 13% low and at -40 C 22% high, beyond the 10% of the specification. The code must be searched
-again after a supply or temperature change, which the automatic tuner does on chip
-(Automatic tuning).
+again after a supply or temperature change, through D0 to D3, since the automatic
+tuner does not work in this release.
 
 Mismatch moves fc as well. Over 20 fixed-seed samples at tt on the array before its
 resize, fc at code 5 ranged from 14.49 to 15.54 MHz untrimmed, and the three stages'
@@ -359,16 +360,24 @@ common part.
 Automatic tuning
 ----------------
 
-With AUTO high the macro finds its own code. A rising edge on TUNE sets a request
-flip-flop on the always-on supply, TCLK reaches the logic, and the search starts.
-During a search the input switches open G1 of biquad 1 from INP and INN and tie its
-gates to VCM, the comparator on OUTP and OUTN drives the injection cell, and the
-filter oscillates a little below its centre frequency. The logic counts the
-oscillation against TCLK, sets the four bits on a trial register from 4 us counts,
-then counts the result and its neighbour across the target over 16 us each and keeps
-the nearer. The kept code goes into four latches on the always-on supply, DONE rises
-and the input closes again. The arrays take the trial register only while a search
-runs, so an aborted search leaves the last kept code in place.
+The automatic tuner does not work in this release, so AUTO must be held low and the
+code set on D0 to D3. With the synthesised logic on transistors a search cannot set
+a trial bit, because the always-on leaf's internal code nets lc0 to lc3 are, to
+SPICE, its ports LC0 to LC3 (failing at tt). Under device mismatch the relay
+oscillation does not start (failing at tt, ss_cold and ff_hot). The searches below
+ran the logic in co-simulation, whose bridges overdrive those nets.
+
+The rest of this section describes the tuner as it is designed to work. A rising
+edge on TUNE while AUTO is high sets a request flip-flop on the always-on supply,
+TCLK reaches the logic, and the search starts. During a search the input switches
+open G1 of biquad 1 from INP and INN and tie its gates to VCM, the comparator on
+OUTP and OUTN drives the injection cell, and the filter oscillates a little below
+its centre frequency. The logic counts the oscillation against TCLK, sets the four
+bits on a trial register from 4 us counts, then counts the result and its neighbour
+across the target over 16 us each and keeps the nearer. The kept code goes into four
+latches on the always-on supply, DONE rises and the input closes again. The arrays
+take the trial register only while a search runs, so an aborted search leaves the
+last kept code in place.
 
 .. list-table::
    :header-rows: 1
@@ -622,8 +631,8 @@ at tt and ss_cold (``make linearity`` on commit c956167, whose circuits are thos
 IM3 grows by 2 dB for each dB of level, so at ss_cold the products reach -30 dBc at
 about 40 mVpp a tone. Keep the in-band sum below that at the slow and cold
 corners, and blockers at 1 MHz below about 180 mVpp where a loss of 1 dB
-matters. With the specification's single 100 mVpp tone the filter compresses by at
-most 0.07 dB and HD3 is at most -54.86 dBc (the CI run on commit 9c322d7).
+matters. With the specification's single 100 mVpp tone HD3 is at most -54.86 dBc
+(the CI run on commit 9c322d7).
 
 .. image:: ashen_compression.png
 
@@ -688,9 +697,10 @@ benches/crossings.toml input_cm --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
      - 2.93
      - 2.02
 
-Within -50 to +300 mV the gain stays within 1 dB of its value at VDD/2 at every
-corner, and the peak stays within 1% in frequency. Below -100 mV it falls fast,
-by 2.3 dB at ss_cold already at -100 mV.
+This table was measured before the tuner's input switches were added. With them, at
+the slow corners the gain falls by far more than 1 dB above VDD/2, because the idle
+switches lose their overdrive, and at VDD/2 + 300 mV at ss_cold the filter passes no
+signal (failing). Drive the input at VDD/2.
 
 Layout
 ------
@@ -793,6 +803,13 @@ which part of the filter moves them.
 Limits of this release
 ----------------------
 
+* The automatic tuner does not work in this release, so AUTO must be held low and
+  the code set on D0 to D3. With the synthesised logic on transistors a search
+  cannot set a trial bit, because the always-on leaf's internal code nets lc0 to lc3
+  are, to SPICE, its ports LC0 to LC3 (failing at tt). Under device mismatch the
+  relay oscillation does not start (failing at tt, ss_cold and ff_hot). The searches
+  in Automatic tuning ran the logic in co-simulation, whose bridges overdrive those
+  nets.
 * In-band IM3 of two 50 mVpp tones misses -30 dBc at ss_cold (-25.86 dBc), and a
   300 mVpp blocker at 1 MHz costs 3.74 dB there and 1.01 dB at ss_hot against 1 dB.
   Both are rows of our own, beyond the specification, and stay on the pending list
@@ -810,9 +827,10 @@ Limits of this release
   at tt and the slow corners, since the MIM dummies of stages 1 and 2 follow the MIM
   corner and the 0.5 pF bench load does not.
 * A code holds only at its own supply and temperature, so the radio must run a search
-  after a change (Automatic tuning).
+  after a change, through D0 to D3, since the automatic tuner does not work in this
+  release.
 * The automatic tuner's search rows run outside CI, because a search takes 25 to 40
-  minutes of one core a corner. On the sign-off view they are met at tt, ss_cold,
+  minutes of one core a corner. On the sign-off view they were met at tt, ss_cold,
   ss_hot and ff_hot and at three of the six crossings. The searches at ff_cold and at
   the other three crossings ran past their time limits and are not recorded.
 * The idle tuner's input switches add up to 5.3% to the capacitance at the pins and

@@ -756,8 +756,9 @@ From the CI run of ``.ci/run`` on commit 9c322d7 (fresh clone, empty HOME):
 times, the replica bias from its schematic) and ``signoff run
 signoff/ashen_silicon.toml`` for fc on the silicon view. Power at tt is 2.51 mW, the
 output common mode over 20 mismatch samples at tt is -24.6 mV at 3 sigma, and the
-wake-up at 85 C is 0.167, 0.200 and 0.167 us on the tt, ss and ff processes. The
-compression at 100 mVpp is at most 0.07 dB (ss_cold). The IM3, desense and IIP3
+wake-up at 85 C is 0.167, 0.200 and 0.167 us on the tt, ss and ff processes. In
+that run, before the tuner's input switches, the distortion bench's compression at
+100 mVpp was at most 0.07 dB (ss_cold). The IM3, desense and IIP3
 columns are the rows of our own (Linearity and blockers).
 
 .. list-table::
@@ -1639,8 +1640,8 @@ Design failures
    fundamental at ss_cold was 1.81 dB below the small-signal gain (sign-off run on
    commit 5d7adf4), with +7.8 dB of filter gain and 6.3 uA branches. Fix: the
    long-channel input (a wider overdrive at every corner) and +3.3 dB of filter
-   gain at ss_cold. compression_db is now at most -0.01 dB (no corner compresses), and the
-   distortion bench's guard on the fundamental is 1 dB.
+   gain at ss_cold. compression_db was then at most -0.01 dB (no corner compressed),
+   and the distortion bench's guard on the fundamental is 1 dB.
 9. **Noise at a Q of 2.3.** With the long-channel cell and 3:5:5:2 the scratch
    noise run gave 296.1 uV rms at ss_hot (Q 2.35, +2.3 dB a biquad). Cause: biquads
    1 and 2 fall off with their Q at 10 and 20 MHz, where biquad 3's noise is

@@ -561,3 +561,23 @@ stand in signoff/pending.
        alone; the RSTN source has no repeated time (design notes failures 44 and
        45).
      - signoff/ashen_biquad.toml
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - README and datasheet claimed an input common-mode range, a compression
+       figure and a working tuner that the circuit with its input switches and
+       always-on leaf does not have.
+     - serious
+     - Claims narrowed or withdrawn.
+     - none: documents only

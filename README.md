@@ -15,11 +15,9 @@ view) and on the same netlist without the met4-over-met3 capacitance that Magic
 counts inside the MIMs (the silicon view). A real-number SystemVerilog model of the
 cascade, with a cubic on its input and loop cells, is fitted to the extracted biquad
 at each corner and compared with the filter in sign-off, including its in-band
-intermodulation and desensitisation. An automatic tuner finds the code on chip: with
-AUTO high it opens the input, closes the filter into a relay oscillator through a
-comparator and an injection cell, counts the oscillation against a 32 MHz TCLK and
-keeps the code whose count is nearest the target, in latches that survive power-down.
-The datasheet is doc/datasheet.rst.
+intermodulation and desensitisation. An automatic tuner is built in but does not
+work in this release (datasheet, Automatic tuning), so AUTO is held low. The
+datasheet is doc/datasheet.rst.
 
 The technique is that of "A CMOS 15 MHz, 2.6 mW, sixth-order bandpass Gm-C filter"
 (Yoo, Jung and Kim, Journal of the Korean Institute of Electronics Engineers, 1997,
@@ -51,7 +49,7 @@ in Korean; title given in translation), Sections II and III.
 | D0 to D3 | input | tuning code while AUTO is low, D3 is the MSB, a larger code is more capacitance |
 | TCLK | input | tuner reference clock, 32 MHz |
 | TUNE | input | a rising edge asks for a search while AUTO is high |
-| AUTO | input | high: the tuner's kept code drives the arrays; low: D0 to D3 do |
+| AUTO | input | high: the tuner's kept code drives the arrays; low: D0 to D3 do; hold low in this release |
 | RSTN | input | active-low reset of the tuner and its kept code |
 | DONE | output | high once a search has completed, low from reset and while one is asked for or runs |
 | FAIL | output | high when the last search found no oscillation or a target beyond the codes |
@@ -121,16 +119,14 @@ the locked noise and model rows set its size. The array's range cannot cover 15 
 with 3% to spare at both ends while its first step stays under 16%; the best code is
 within 3.4% of 15 MHz at every corner on both views.
 
-The automatic tuner's own rows run where they can. In CI, signoff/ashen_tuning.toml
+The automatic tuner does not work in this release, so AUTO is held low: with the
+synthesised logic on transistors a search cannot set a trial bit, and under device
+mismatch the relay oscillation does not start (datasheet, Automatic tuning). Its
+rows in CI are those of the idle tuner and the logic's RTL: signoff/ashen_tuning.toml
 holds the idle comparator's output low (idle_cmp, met) and the tuner's load (open,
 above), and the logic's testbench (tuner_logic, 28 cases, none failing) runs in
-signoff/ashen.toml. A search from reset on the sign-off view (`make tuning-records`,
-outside CI, since one search takes 25 to 40 minutes of one core) kept the AC search's
-code at tt, ss_cold, ss_hot and ff_hot and at three of the six crossings, within 1.9
-to 4.6% of 15 MHz and in at most 56.2 us, with the earlier native input switches; it
-has not been repeated on the present ones. The comparator's offset under mismatch,
-the search rows in CI, the logic's reset test and flow and the always-on leaf's row
-are the next release's, and signoff/pending lists them.
+signoff/ashen.toml. The search rows, the logic's reset test and flow, the always-on
+leaf's row and the relay oscillation under mismatch stand in signoff/pending.
 
 That CI run exited 0 after 50.4 minutes on 8 cores, over the 30 minutes that CI
 may take: the power-down run at ff_cold, with the synthesised logic on transistors,
@@ -177,7 +173,7 @@ gnuplot 6 (Debian package gnuplot-nox).
 | `signoff/ashen.toml` | the filter at five corners with the drawn biquad extracted and placed three times; includes the locked limits through `benches/ashen_schematic.toml` |
 | `signoff/ashen_silicon.toml` | the response of the filter at five corners on the silicon view of the drawn biquad (Magic's extraction less the met4-over-met3 coupling inside the MIMs, made by `layout/silicon_view.tcl`), with its own fc rows |
 | `signoff/ashen_biquad.toml` | one drawn biquad: DRC in KLayout and Magic, LVS, extraction, and its own centre-frequency row at tt, ss_hot and ff_cold |
-| `signoff/ashen_tuning.toml` | the automatic tuning at five corners on the schematic view: a search from reset with the logic in d_cosim (Icarus), the code it keeps against the AC search's, and the load of the idle tuner on the filter nodes |
+| `signoff/ashen_tuning.toml` | the idle tuner at five corners on the schematic view: its load on the filter nodes and the idle comparator's output |
 | `benches/ashen_schematic.toml` | the same benches and rows with every block from its schematic and wire-load estimates (the schematic column) |
 | `benches/crossings.toml`, `benches/crossings_silicon.toml` | the six crossing corners on both views, the input common-mode bench and the wake-up with IREF gated, used by `make crossings` |
 | `benches/records.toml`, `benches/plots.toml` | the transistor spot checks of `make records` and the plot decks of `make plots` |
