@@ -841,7 +841,6 @@ Limits of this release
 * With the tuner in place, the CI run on commit e8a9389 met every row of the
   specification at every corner (README, Results), but the Performance table above
   is still that of commit 9c322d7. The noise figure is now the integral of the
-  input-referred spectrum, 222.6 uV rms at ss_hot, and CI took 50.4 minutes against
-  its aim of 30.
+  input-referred spectrum, 222.6 uV rms at ss_hot.
 * On the schematic view at tt the search keeps code 6 against the AC search's 5 on
   that view, while the sign-off view keeps 5. The cause is not traced.

@@ -1494,13 +1494,12 @@ Records
 Run time of the sign-off
 ------------------------
 
-The CI run on commit e8a9389 (``.ci/run`` in a fresh clone with an empty HOME, on
-8 cores) ended with exit 0 after 50.4 minutes: 4 minutes of build and tests, then
-``signoff run signoff/ashen.toml`` (40 minutes of wall time for its rows, 8 for its
-faults) with the three smaller configurations beside it on two cores. The machine
-was shared with two to four scratch runs of our own for part of that time, so the
-figures are high. Each run's time below is read from its run folder (deck written to
-last file written), and the model benches from the times they log.
+The CI run on commit d9100ea (``.ci/run`` in a fresh clone with an empty HOME, on
+8 cores, with no other runs on the machine) ended with exit 0 after 908 s (15.1
+minutes): 46 s of build and tests, then ``signoff run signoff/ashen.toml`` (711 s of
+wall time for its rows, 151 s for its faults) with the three smaller configurations
+beside it on two cores. Each run's time below is read from its run folder (deck
+written to last file written).
 
 .. list-table::
    :header-rows: 1
@@ -1511,91 +1510,86 @@ last file written), and the model benches from the times they log.
      - Longest run (min)
    * - response
      - 5
-     - 5.4
-     - 1.3 (ff_cold)
+     - 1.7
+     - 0.4 (ff_cold)
    * - noise
      - 5
-     - 8.0
-     - 2.3 (ff_cold)
+     - 2.3
+     - 0.5 (ff_cold)
    * - distortion
      - 5
-     - 36.1
-     - 7.6 (ff_cold)
+     - 10.4
+     - 2.3 (ff_cold)
    * - power
      - 1
-     - 4.2
-     - 4.2 (tt)
+     - 1.1
+     - 1.1 (tt)
    * - powerdown
      - 5
-     - 60.1
-     - 23.4 (ff_cold)
+     - 18.0
+     - 7.2 (ff_cold)
    * - wakeup, 85 C
      - 3
-     - 33.9
-     - 11.7 (ss_hot)
+     - 8.5
+     - 2.9 (ss_hot)
    * - tones
      - 5
-     - 17.9
-     - 4.1 (ff_cold)
+     - 5.0
+     - 1.1 (ff_cold)
    * - bias_loop
      - 5
-     - 4.2
-     - 1.0 (ff_cold)
+     - 1.0
+     - 0.2 (ff_cold)
    * - cm_loop
      - 5
-     - 7.9
-     - 2.0 (ss_cold)
+     - 1.8
+     - 0.5 (ff_cold)
    * - startup
      - 5
-     - 9.0
-     - 2.1 (ss_hot)
+     - 2.6
+     - 0.6 (ss_hot)
    * - output_cm, 20 samples
      - 20
-     - 6.4
-     - 0.4
+     - 2.0
+     - 0.1
    * - model
      - 5
-     - 18.1
-     - 4.0 (ss_cold)
+     - 4.5
+     - 1.0 (ss_cold)
    * - model_linearity
      - 5
-     - 48.1
-     - 10.3 (ss_cold)
+     - 15.6
+     - 3.4 (ff_cold)
    * - intermod
      - 5
-     - 13.0
-     - 2.9 (ff_cold)
+     - 3.9
+     - 0.9 (ff_cold)
    * - desense
      - 5
-     - 26.8
-     - 5.8 (ss_hot)
+     - 9.0
+     - 1.9 (ff_cold)
    * - blockers
      - 5
-     - 14.2
-     - 3.2 (tt)
+     - 4.4
+     - 1.0 (ss_cold)
    * - ashen_silicon response
      - 5
-     - 8.1
-     - 2.1 (ff_cold)
+     - 1.7
+     - 0.4 (ff_cold)
    * - ashen_tuning tuner_load
      - 5
-     - 6.9
-     - 1.8 (ff_cold)
+     - 2.0
+     - 0.5 (ff_cold)
    * - ashen_biquad biquad
      - 3
-     - 1.6
-     - 0.7 (ss_hot)
+     - 0.5
+     - 0.2 (tt)
 
-The faults (the response and model benches again at five corners, and the logic's
-testbench) took 8 minutes of wall time. The run is over the 30 minutes that CI may
-take, and three runs are over the 10 minutes we allow one: the power-down run at
-ff_cold (23.4 minutes, against 12 minutes in a ``signoff sim`` run of the same deck), the
-wake-up run at ss_hot and model_linearity at ss_cold. Every transient of the filter
-costs about 0.05 s a time point with the tuner's cells and the always-on leaf in the
-macro (about a fifth of its transistors are the leaf's), and the power-down bench about
-0.15 s with the synthesised logic. This is open in signoff/pending. Before this
-milestone's changes, the same configuration took 83 minutes with the wake-up runs
-stopped at their limit.
+The run is within the 30 minutes that CI may take, and every run within the 10
+minutes we allow one; the longest is the power-down run at ff_cold, whose transient
+carries the synthesised logic on transistors. The CI run on commit e8a9389, whose circuits are the
+same, took 50.4 minutes with the machine shared with two to four other runs, and its
+power-down run at ff_cold 23.4 minutes.
 
 Design failures
 ---------------

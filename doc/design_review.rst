@@ -549,8 +549,8 @@ stand in signoff/pending.
      - The trim search halves the code range where only the best code is needed
        (design notes failures 47 and 49), KLU in the filter's decks, coarser steps
        through the quiet holds, make check with the small configurations beside
-       the filter's. The CI run on commit e8a9389 took 50.4 minutes, down from 83 but
-       still over 30, with three runs over 10 minutes; open in signoff/pending.
+       the filter's. The CI run on commit d9100ea took 15.1 minutes with no run
+       over 10 (50.4 minutes on commit e8a9389, on a shared machine).
      - CI run; time table in the design notes (Run time of the sign-off)
    * - U13
      - signoff/ashen_biquad.toml errors because the one-biquad bench includes the
