@@ -1926,8 +1926,17 @@ Design failures
     0.167 us at ff_hot, as before), and the power-down hold up to 10 us with KLU:
     1,839 points and 303 s against 3,630 and 414 s at ff_hot, 0.2504 uA in both
     (scratch runs on the CI netlists of commit ff6fde7). The power-down run at
-    ff_cold still takes about 12 minutes of one core (``signoff sim`` on commit
-    e8a9389 on a shared machine), more than the 10 minutes we allow a run.
+    ff_cold took 7.2 minutes of one core in the CI run on commit d9100ea, with no
+    other runs on the machine (Run time of the sign-off).
+50. **The distortion bench's compression mixes two references.** compression_db is
+    the trim search's AC gain, taken against the driver ahead of the 1 kOhm
+    resistors, less the transient gain, taken against the pins (v(inp,inn)). The
+    pins' 15 MHz amplitude is not the driver's (distortion_drive_deviation 0.0039
+    at ss_cold), so the bench's 0.07 dB at ss_cold (``signoff sim
+    signoff/ashen.toml distortion --corner ss_cold --samples 0`` on commit 3fd354c)
+    is not the compression against the driver that the bench means to give. Fix, in
+    this release: the datasheet quotes no compression figure. The bench is not
+    changed yet; taking the transient gain against the driver (window_src) mends it.
 
 Three attempts at 0 to +1 dB a biquad
 -------------------------------------
